@@ -1,0 +1,80 @@
+Shunt-feedback loop gain, Tian probe
+.include $ROOT/circuits/tia_analog.spice
+.param cpd=600f
+
+* Supplies and bias
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iib vdda ibias 100u
+
+* Photodiode through its bond, dark
+cpd pd 0 {cpd}
+rbond pd iin 10
+
+* Logic held at mid-code, clock stopped
+vd5 d5 0 {vddd-0.1}
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+vclk clk 0 0
+ven cmp_en 0 0
+
+* Probes between Rf and the base, main and replica
+vprobe fb iin dc 0 ac 1
+iprobe 0 iin dc 0 ac 0
+vprober fbr inr dc 0 ac 1
+iprober 0 inr dc 0 ac 0
+
+xdut iin fb inr fbr outp outn ibias clk d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
+rload outp outn 100
+
+.control
+* Voltage injection
+ac dec 40 1e6 30e9
+let tv = -v(fb)/v(iin)
+let tvr = -v(fbr)/v(inr)
+
+* Current injection
+alter @vprobe[acmag] = 0
+alter @vprober[acmag] = 0
+alter @iprobe[acmag] = 1
+alter @iprober[acmag] = 1
+ac dec 40 1e6 30e9
+let ti = -i(vprobe)/(1 + i(vprobe))
+let tir = -i(vprober)/(1 + i(vprober))
+
+* Combine as 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tr = (ac1.tvr*tir - 1)/(ac1.tvr + tir + 2)
+let tmag = mag(t)
+let trmag = mag(tr)
+let tph = cph(t)*180/pi
+let trph = cph(tr)*180/pi
+let f = real(frequency)
+
+* Loop gain well below the poles
+let k = 0
+while f[k] < 1e7
+  let k = k + 1
+end
+let loop_gain = tmag[k]
+
+* Phase at the first fall through unity, main then replica
+let k = 0
+while tmag[k] > 1
+  let k = k + 1
+end
+let pm_deg = 180 + tph[k-1] + (tph[k]-tph[k-1])*(tmag[k-1]-1)/(tmag[k-1]-tmag[k])
+let k = 0
+while trmag[k] > 1
+  let k = k + 1
+end
+let pm_replica_deg = 180 + trph[k-1] + (trph[k]-trph[k-1])*(trmag[k-1]-1)/(trmag[k-1]-trmag[k])
+
+echo "pm_deg = $&pm_deg"
+echo "pm_replica_deg = $&pm_replica_deg"
+echo "loop_gain = $&loop_gain"
+.endc
+.end

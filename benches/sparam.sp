@@ -1,0 +1,34 @@
+Output impedance for S22
+.include $ROOT/circuits/tia_analog.spice
+.param cpd=600f
+
+* Supplies and bias
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iib vdda ibias 100u
+
+* Photodiode through its bond, dark
+cpd pd 0 {cpd}
+rbond pd iin 10
+
+* Logic held at mid-code, clock stopped
+vd5 d5 0 {vddd-0.1}
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+vclk clk 0 0
+ven cmp_en 0 0
+
+xdut iin iin inr inr outp outn ibias clk d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
+
+* Differential test current; the 100 ohm load is the port reference in the post script
+itest outn outp dc 0 ac 1
+
+.control
+ac dec 40 10e6 3e9
+let zout = v(outp) - v(outn)
+wrdata zout.txt zout
+.endc
+.end

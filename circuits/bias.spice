@@ -1,0 +1,32 @@
+* Bias and local rail
+.subckt bias ibias vdda vddd vss vddl vgp vnb vpb
+
+* NMOS reference
+* Diode of the global mirror, 100 uA at L=1u
+xmn0 ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
+* Gate line to the blocks, filtered
+xrnb ibias vnb vss rppd w=0.5u l=3.6u
+xcnb vnb vss cap_cmim w=20u l=20u
+* PMOS reference at 100 uA for the comparator followers
+xmn1 vpb vnb vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
+xmp1 vpb vpb vdda vdda sg13_lv_pmos w=20u l=1u ng=4 ad=3p as=4.5p pd=22.4u ps=33.6u
+
+* Load gate
+* 155 uA into a one-tenth copy of Mp sets 1.55 mA in each load
+xmn2 vgd vnb vss vss sg13_lv_nmos w=15.5u l=1u ng=2 ad=2.3p as=4.6p pd=16.6u ps=33.2u
+xmp2 vgd vgd vdda vdda sg13_lv_pmos w=6u l=0.3u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u
+* 10 kohm and 4 pF filter the diode noise below 4 MHz
+xrg vgd vgp vss rppd w=0.5u l=18.5u
+* Bypass ten times Cgs of both loads, placed at the core, so the gate holds still at GHz
+xcg vgp vdda cap_cmim w=52u l=52u
+
+* Local rail
+* Drop of about 70 mV with the comparator current, so switching edges stay under 1.32 V
+xrl vddd vddl vss rppd w=8u l=3u
+xmn3 vddl vnb vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=3p as=4.5p pd=22.4u ps=33.6u
+* 24 pF holds the rail through latch and driver edges
+xcl1 vddl vss cap_cmim w=63u l=63u
+xcl2 vddl vss cap_cmim w=63u l=63u
+xcl3 vddl vss cap_cmim w=63u l=63u
+xcl4 vddl vss cap_cmim w=63u l=63u
+.ends bias

@@ -1,0 +1,10 @@
+* Reference low-pass
+.subckt ref_lpf in out vss
+* 900 ohm keeps the postamp base-current drop under 2 mV
+xr1 in out vss rppd w=2u l=6.6u
+* Four 4.1 pF plates give 16.4 pF, 15 ns at tt and under 19 ns at wcs
+xc1 out vss cap_cmim w=52u l=52u
+xc2 out vss cap_cmim w=52u l=52u
+xc3 out vss cap_cmim w=52u l=52u
+xc4 out vss cap_cmim w=52u l=52u
+.ends ref_lpf

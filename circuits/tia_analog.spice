@@ -1,0 +1,32 @@
+* Receiver analog top
+.subckt tia_analog iin fb inr fbr outp outn ibias clk d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd vss
+
+* Bias and rails
+xbias ibias vdda vddd vss vddl vgp vnb vpb bias
+
+* Gain stage, replica and the load coil
+xcore iin fb out1 sp inr fbr outr spr vgp vdda vss tia_core
+xcoil vdda sp ls_coil
+* Replica source resistor equals the coil loss, so both stages share one operating point
+xrspr vdda spr vss rppd w=20u l=0.2u
+xwsp sp vss cparasitic c=30f
+
+* Trim DAC on both inputs
+xdac d0 d1 d2 d3 d4 d5 iin inr vnb vddl vss idac
+
+* Reference
+xlpf outr ref vss ref_lpf
+xwref ref vss cparasitic c=40f
+
+* Post-amplifier and outputs
+xwout1 out1 vss cparasitic c=20f
+xpost out1 ref pap pan vnb vdda vss postamp
+xbuf pap pan outp outn vnb vdda vss outbuf
+xwoutp outp vss cparasitic c=60f
+xwoutn outn vss cparasitic c=60f
+
+* Comparator across the outputs
+xpre outp outn cpp cpn vdda vddl vnb vpb vss cmp_preamp
+xgate clk cmp_en gclk vddl vss clkgate
+xlatch cpp cpn gclk cmp cmpb vddl vss strongarm
+.ends tia_analog
