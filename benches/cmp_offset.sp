@@ -4,15 +4,9 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* bias stand-in, to be replaced by the bias block
-* A 100 uA ideal current sets each mirror gate, and vddl is taken from vddd through 5 ohm.
-inb vdda vnb 100u
-xbiasn vnb vnb 0 0 sg13_lv_nmos w=10u l=1u as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-ipb vpb 0 100u
-xbiasp vpb vpb vdda vdda sg13_lv_pmos w=20u l=1u as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
-vlocal local 0 {vddd-0.07}
-rlocal local vddl 5
-clocal vddl 0 20p
+* bias block, as in the receiver
+iib vdda ibias 100u
+xbias ibias vdda vddd 0 vddl vgp vnb vpb bias
 
 * slow differential ramp about 0.45 V, -8 mV to +8 mV from 0.1 us to 0.74 us
 vsrcp srcp 0 pwl(0 0.446 100n 0.446 740n 0.454)

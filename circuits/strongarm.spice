@@ -1,4 +1,4 @@
-* StrongARM latch with NAND SR latch
+* StrongARM latch with SR latch
 
 .subckt strongarm inp inn clk q qb vddl vss
 
@@ -12,19 +12,27 @@ xcrosspm outm outp vddl vddl sg13_lv_pmos w=4u l=0.4u ng=2 as=0.68e-12 ad=0.6e-1
 xcrosspp outp outm vddl vddl sg13_lv_pmos w=4u l=0.4u ng=2 as=0.68e-12 ad=0.6e-12 ps=6.2e-6 pd=4.6e-6 ; longer than minimum for matching
 
 * precharge
-xpreom outm clk vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; resets the output within the low phase
-xpreop outp clk vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; resets the output within the low phase
-xprexp xp clk vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; clears the stored charge of the inner node
-xprexn xn clk vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; clears the stored charge of the inner node
+* The inner nodes xp and xn are left to charge through the cross-coupled NMOS, so a clock edge cannot lift them past vddl.
+xpreom outm clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 ; small, so its charge barely kicks the outputs
+xpreop outp clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 ; small, so its charge barely kicks the outputs
+xeqout outm clk outp vddl sg13_lv_pmos w=0.3u l=0.13u as=0.09e-12 ad=0.09e-12 ps=1.2e-6 pd=1.2e-6 ; small, so its charge barely kicks the outputs
+
+* buffer the outputs
+* Inverters give both latch outputs the same load whatever the held state, so the SR latch adds no hysteresis.
+xbufmn set outm vss vss sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; small load on the latch output
+xbufmp set outm vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; small load on the latch output
+xbufpn reset outp vss vss sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; small load on the latch output
+xbufpp reset outp vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; small load on the latch output
 
 * hold the decision
-xnandqp1 q outm vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; small load on the latch output
-xnandqp2 q qb vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum logic size
-xnandqn1 q outm nq vss sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; small load on the latch output
-xnandqn2 nq qb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum logic size
-xnandbp1 qb outp vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; small load on the latch output
-xnandbp2 qb q vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum logic size
-xnandbn1 qb outp nqb vss sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; small load on the latch output
-xnandbn2 nqb q vss vss sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum logic size
+* The SR latch has no series stacks, because a floating stack node is kicked beyond the rails at every edge.
+xsetn qb set vss vss sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; overrides the weak latch PMOS
+xresetn q reset vss vss sg13_lv_nmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; overrides the weak latch PMOS
+xholdqn q qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 ; keeper only
+xholdqp q qb vddl vddl sg13_lv_pmos w=0.5u l=0.3u as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 ; weak, so set and reset win
+xholdbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 ; keeper only
+xholdbp qb q vddl vddl sg13_lv_pmos w=0.5u l=0.3u as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 ; weak, so set and reset win
+xcapq q vss cap_cmim w=3e-6 l=3e-6 ; damps edge kicks on the held state
+xcapqb qb vss cap_cmim w=3e-6 l=3e-6 ; damps edge kicks on the held state
 
 .ends strongarm

@@ -1,0 +1,30 @@
+Whole receiver, power-up offset trim
+.include $ROOT/circuits/tia_analog.spice
+.include $ROOT/circuits/sar_cal_cosim.spice
+.param cpd=600f
+
+* Supplies ramp in 100 ns from zero; no operating point
+vdda vdda 0 pwl(0 0 100n {vdd})
+vddd vddd 0 pwl(0 0 100n {vddd})
+iib vdda ibias pwl(0 0 100n 100u)
+
+* Photodiode dark
+cpd pd 0 {cpd}
+rbond pd iin 10
+
+* Bench clock from 150 ns, reset released at 0.2 us, both through 50 ohm
+vclk clks 0 pulse(0 {vddd} 152.5n 50p 50p 4.95n 10n)
+rclk clks clk 50
+vrst rsts 0 pwl(0 0 200n 0 200.05n {vddd})
+rrst rsts rst_n 50
+
+xlogic clk rst_n cmp d0 d1 d2 d3 d4 d5 cmp_en cal_done sar_cal_cosim
+xdut iin iin inr inr outp outn ibias clk d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
+rload outp outn 100
+
+.control
+set filetype=binary
+tran 10p 1.1u 0 50p uic
+write chip_cal.raw
+.endc
+.end

@@ -1,0 +1,44 @@
+Whole receiver, PRBS7 eye
+.include $ROOT/circuits/tia_analog.spice
+.include $ROOT/circuits/sar_cal_cosim.spice
+.param cpd=600f
+
+* Supplies and bias
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iib vdda ibias 100u
+
+* Photodiode through its bond, PRBS7 of 0 to 20 uA
+.include $ROOT/benches/prbs7_source.inc
+cpd pd 0 {cpd}
+rbond pd iin 10
+
+* Bench clock and reset through 50 ohm; reset held, so the DAC stays at mid-code
+vclk clks 0 pulse(0 {vddd} 2.5n 50p 50p 4.95n 10n)
+rclk clks clk 50
+vrst rsts 0 0
+rrst rsts rst_n 50
+
+xlogic clk rst_n cmp d0 d1 d2 d3 d4 d5 cmp_en cal_done sar_cal_cosim
+xdut iin iin inr inr outp outn ibias clk d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
+rload outp outn 100
+
+.control
+save v(outp) v(outn) v(vdda) v(vddd) i(vdda) i(vddd)
+tran 2p 157.4n 0 5p
+let vdiff = v(outp) - v(outn)
+wrdata eye.txt vdiff
+
+* Mean supply power after the first pattern
+let p = -v(vdda)*i(vdda) - v(vddd)*i(vddd)
+let energy = integ(p)
+let t = time
+let k = 0
+while t[k] < 55.8e-9
+  let k = k + 1
+end
+let n = length(t) - 1
+let power_mw = 1e3*(energy[n] - energy[k])/(t[n] - t[k])
+echo "power_mw = $&power_mw"
+.endc
+.end
