@@ -1,8 +1,9 @@
 # saccade-rx build
 
 BUILD_RTL := build/rtl
+SIM := build/signoff
 
-.PHONY: all rtl
+.PHONY: all rtl setup test main
 
 all: rtl
 
@@ -12,3 +13,17 @@ rtl: $(BUILD_RTL)/sar_cal.vvp
 $(BUILD_RTL)/sar_cal.vvp: rtl/sar_cal.sv
 	@mkdir -p $(BUILD_RTL)
 	iverilog -g2012 -Wall -DCOSIM -s sar_cal_cosim -o $@ $<
+
+# Install the packages
+setup:
+	bash scripts/setup.sh
+
+# Run the tests and the sign-off
+test: setup all
+	bash scripts/check.sh
+
+# Run the typical eye and trim, and plot them
+main: setup all
+	signoff sim signoff/tia.toml chip_eye --corner tt
+	signoff sim signoff/tia.toml chip_cal --corner tt
+	python3 scripts/plot_main.py --eye $(SIM)/tia.sim.chip_eye/spec/chip_eye/tt --cal $(SIM)/tia.sim.chip_cal/spec/chip_cal/tt --out doc/plots

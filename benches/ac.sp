@@ -28,24 +28,15 @@ rload outp outn 100
 .control
 ac dec 40 1e6 20e9
 let zt = db(v(outp)-v(outn))
-let f = real(frequency)
 
-* Reference gain at 100 MHz
-let k = 0
-while f[k] < 1e8
-  let k = k + 1
-end
-let zt_dbohm = zt[k-1] + (zt[k]-zt[k-1])*(1e8-f[k-1])/(f[k]-f[k-1])
+* Gain at 100 MHz and the last fall through -3 dB
+meas ac zt_ref find zt at=100e6
+let lim = zt_ref - 3
+meas ac f_3db when zt=$&lim fall=last
 
-* Last fall through the -3 dB level
-let lim = zt_dbohm - 3
-let k = length(f) - 1
-while zt[k] < lim
-  let k = k - 1
-end
-let bw_ghz = (f[k] + (f[k+1]-f[k])*(zt[k]-lim)/(zt[k]-zt[k+1]))/1e9
-
-let peaking_db = vecmax(zt) - zt_dbohm
+let zt_dbohm = zt_ref
+let bw_ghz = f_3db/1e9
+let peaking_db = vecmax(zt) - zt_ref
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_ghz = $&bw_ghz"
 echo "peaking_db = $&peaking_db"

@@ -52,26 +52,17 @@ let tmag = mag(t)
 let trmag = mag(tr)
 let tph = cph(t)*180/pi
 let trph = cph(tr)*180/pi
-let f = real(frequency)
 
 * Loop gain well below the poles
-let k = 0
-while f[k] < 1e7
-  let k = k + 1
-end
-let loop_gain = tmag[k]
+meas ac loop_gain find tmag at=1e7
 
 * Phase at the first fall through unity, main then replica
-let k = 0
-while tmag[k] > 1
-  let k = k + 1
-end
-let pm_deg = 180 + tph[k-1] + (tph[k]-tph[k-1])*(tmag[k-1]-1)/(tmag[k-1]-tmag[k])
-let k = 0
-while trmag[k] > 1
-  let k = k + 1
-end
-let pm_replica_deg = 180 + trph[k-1] + (trph[k]-trph[k-1])*(trmag[k-1]-1)/(trmag[k-1]-trmag[k])
+meas ac f_unity when tmag=1 fall=1
+meas ac ph_unity find tph at=$&f_unity
+meas ac fr_unity when trmag=1 fall=1
+meas ac phr_unity find trph at=$&fr_unity
+let pm_deg = 180 + ph_unity
+let pm_replica_deg = 180 + phr_unity
 
 echo "pm_deg = $&pm_deg"
 echo "pm_replica_deg = $&pm_replica_deg"
