@@ -1,0 +1,47 @@
+# Synthetic simulator outputs
+
+import os
+import subprocess
+import sys
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def write_raw(path, columns, points=None):
+    """A binary ngspice raw file with one transient plot; columns maps names to arrays, time first."""
+    names = list(columns)
+    data = numpy.column_stack([numpy.asarray(columns[name], dtype="<f8") for name in names])
+    declared = len(data) if points is None else points
+    lines = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {declared}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = "time" if index == 0 else "voltage"
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Binary:")
+    with open(path, "wb") as file:
+        file.write(("\n".join(lines) + "\n").encode())
+        file.write(data.tobytes())
+
+
+def write_table(path, rows):
+    with open(path, "w") as file:
+        for row in rows:
+            file.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def run_module(module, arguments, folder):
+    """Run a post script as signoff does, from the project's root with SIGNOFF_DIR set."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", module] + arguments, cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name.strip()] = float(value)
+    return values
