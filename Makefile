@@ -26,4 +26,4 @@ test: setup all
 main: setup all
 	signoff sim signoff/tia.toml chip_eye --corner tt
 	signoff sim signoff/tia.toml chip_cal --corner tt
-	python3 scripts/plot_main.py --eye $(SIM)/tia.sim.chip_eye/spec/chip_eye/tt --cal $(SIM)/tia.sim.chip_cal/spec/chip_cal/tt --out doc/plots
+	PYTHONPATH=. python3 scripts/plot_main.py --eye $(SIM)/tia.sim.chip_eye/spec/chip_eye/tt --cal $(SIM)/tia.sim.chip_cal/spec/chip_cal/tt --out doc/plots
