@@ -18,8 +18,8 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 0 200n 0 200.05n {vddd})
 rrst rsts rst_n 50
 
-xlogic clk rst_n cmp d0 d1 d2 d3 d4 d5 cmp_en cal_done sar_cal_cosim
-xdut iin iin inr inr outp outn ibias clk d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
+xlogic clk_buf rst_n_buf cmp d0 d1 d2 d3 d4 d5 cmp_en cal_done sar_cal_cosim
+xdut iin iin inr inr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
 rload outp outn 100
 
 .control

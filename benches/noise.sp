@@ -20,9 +20,10 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 vclk clk 0 0
+vrst rst_n 0 0
 ven cmp_en 0 0
 
-xdut iin iin inr inr outp outn ibias clk d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
+xdut iin iin inr inr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
 rload outp outn 100
 
 .control

@@ -21,8 +21,8 @@ xrg vgd vgp vss rppd w=0.5u l=18.5u
 xcg vgp vdda cap_cmim w=52u l=52u
 
 * Local rail
-* Drop of about 70 mV with the comparator current, so switching edges stay under 1.32 V
-xrl vddd vddl vss rppd w=8u l=3u
+* Drop of 60 to 70 mV with the comparator current, so switching edges stay under 1.32 V
+xrl vddd vddl vss rppd w=8u l=4.3u
 xmn3 vddl vnb vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=3p as=4.5p pd=22.4u ps=33.6u
 * 24 pF holds the rail through latch and driver edges
 xcl1 vddl vss cap_cmim w=63u l=63u

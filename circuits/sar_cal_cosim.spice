@@ -1,6 +1,8 @@
 * sar_cal through d_cosim
 
-.subckt sar_cal_cosim clk rst_n cmp d0 d1 d2 d3 d4 d5 cmp_en cal_done vhigh={vddd-0.1}
+* The logic runs from vddl, which sits 65 to 73 mV below vddd at the four corners, so the
+* bridges drive 69 mV below vddd, within 5 mV of vddl. Its clock and reset come buffered on vddl.
+.subckt sar_cal_cosim clk rst_n cmp d0 d1 d2 d3 d4 d5 cmp_en cal_done vhigh={vddd-0.069}
 
 * Sense the clock, reset and latch output
 abridge_in [clk rst_n cmp] [clk_dig rst_n_dig cmp_dig] sar_cal_sense

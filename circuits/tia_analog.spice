@@ -1,8 +1,12 @@
 * Receiver analog top
-.subckt tia_analog iin fb inr fbr outp outn ibias clk d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd vss
+.subckt tia_analog iin fb inr fbr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd vss
 
 * Bias and rails
 xbias ibias vdda vddd vss vddl vgp vnb vpb bias
+
+* Clock and reset brought down to vddl for the gate and the logic
+xin clk rst_n clk_buf rst_n_buf vddl vss inbuf
+xwclk clk_buf vss cparasitic c=20f
 
 * Gain stage, replica and the load coil
 xcore iin fb out1 sp inr fbr outr spr vgp vdda vss tia_core
@@ -27,6 +31,6 @@ xwoutn outn vss cparasitic c=60f
 
 * Comparator across the outputs
 xpre outp outn cpp cpn vdda vddl vnb vpb vss cmp_preamp
-xgate clk cmp_en gclk vddl vss clkgate
+xgate clk_buf cmp_en gclk vddl vss clkgate
 xlatch cpp cpn gclk cmp cmpb vddl vss strongarm
 .ends tia_analog
