@@ -1,0 +1,38 @@
+Design failures
+===============
+
+Each failure met while bringing up the first cut is listed with its cause and its fix. The figures come from the schematic, in the run named with each.
+
+Comparator latch
+----------------
+
+**SR latch stack kicked beyond the rails.** The first StrongARM held its decision in a NAND SR latch. The middle node of each two-transistor stack floated whenever both devices were off, and every clock edge coupled it past vss or vddl, so the stress scan of chip_cal failed on those devices. The SR latch now uses single pull-down set and reset devices against weak keepers, with no series stack. The outputs of the StrongARM are buffered by inverters so that both sides see the same load whatever the held state.
+
+**Precharge charge lifted the latch outputs above vddl.** Wide precharge devices and a fast latch clock left their channel charge on the outputs at each rising clock edge, lifting them past vddl. The precharge devices are now minimum width, the inner nodes are left to charge through the cross-coupled NMOS, and the latch clock edge is slowed by a small capacitor on the driver's input.
+
+Clock and logic interface
+-------------------------
+
+**Floating node in the clock gate.** The NAND of the first clock gate left its middle node at about -0.2 V once disabled, 1.35 V across one transistor at tt in chip_cal. The gate is now a transmission gate with a PMOS that holds its output high while disabled, so it has no series stack.
+
+**Edge kicks above vddl.** The 30 ps edges of the d_cosim bridges and the fast edges inside the clock chain lifted the DAC driver outputs by 90 to 125 mV and the clock gate's internal clock by 93 mV above vddl at ff_cold. A small RC in front of each bit driver and small capacitors in the clock chain keep the kick under 45 mV.
+
+**vddl too close to vddd.** The rail dropped only 45 to 52 mV below vddd, short of the 60 to 80 mV that the switching edges need. The rail's rppd was lengthened, and the drop is now 66 to 73 mV over the four corners (operating point, DAC at mid-code).
+
+**The logic's bridges drove before the supplies ramped.** With the bridges driving their high level from t = 0, a DAC unit sink saw 1.86 V from drain to source at 52 ns in chip_cal at tt, while vdda was still 0.78 V. With the DAC's gate-line filter and the bridges at vddl's level this no longer appears (1.18 V at most in chip_cal at tt). The bridges still drive from t = 0, which a real logic block on vddl would not.
+
+Trim DAC
+--------
+
+**Groups built with m= shared one mismatch draw.** Each binary group of the DAC was one device with m=, so the simulated steps carried the spread of a single unit. Every unit is now its own instance.
+
+**Range too small.** With separate units the DAC reached only 21 to 24 mV downward at ss_hot against 27.9 mV needed (mean plus five sigma of the untrimmed offset). The units were made a third larger.
+
+**DAC not monotonic at ss_hot.** With the larger units, the one narrow steering device of the MSB group squeezed its sinks to 0.32 V, and the step at mid-code became -0.32 mV. The steering devices now widen with the group.
+
+**Bandwidth fell with the code.** The bandwidth at 600 fF was 2.07, 1.94 and 1.72 GHz at codes 0, 32 and 63 at tt, because signal on the units' shared gate line reached the input through the units' drain charge. A 20 kohm filter on the gate line brings it to 2.07, 2.00 and 1.95 GHz.
+
+Benches
+-------
+
+**Unbounded search loops.** The ac and loop benches found the 100 MHz point and the -3 dB and unity crossings with while loops that had no bound, which would run until the bench's time limit if a crossing were missing. They now use measure statements, which fail the run when a crossing is missing.
