@@ -32,7 +32,7 @@ xholdqn q qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15e-12 ad=0.15e-12 ps=1.6e
 xholdqp q qb vddl vddl sg13_lv_pmos w=0.5u l=0.3u as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 ; weak, so set and reset win
 xholdbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 ; keeper only
 xholdbp qb q vddl vddl sg13_lv_pmos w=0.5u l=0.3u as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 ; weak, so set and reset win
-xcapq q vss cap_cmim w=3e-6 l=3e-6 ; damps edge kicks on the held state
-xcapqb qb vss cap_cmim w=3e-6 l=3e-6 ; damps edge kicks on the held state
+xcapq q vss cap_cmim w=6e-6 l=6e-6 ; 55 fF absorbs the kick when the other side falls
+xcapqb qb vss cap_cmim w=6e-6 l=6e-6 ; 55 fF absorbs the kick when the other side falls
 
 .ends strongarm
