@@ -36,3 +36,5 @@ Benches
 -------
 
 **Unbounded search loops.** The ac and loop benches found the 100 MHz point and the -3 dB and unity crossings with while loops that had no bound, which would run until the bench's time limit if a crossing were missing. They now use measure statements, which fail the run when a crossing is missing.
+
+**Held latch state kicked below vss.** When one side of the SR latch fell at a decision, the keeper's gate-drain capacitance pulled the other, held-low side to -0.07 V, 1.3203 V from the keeper PMOS's gate to its source at ff_cold (chip_cal, ff_cold, nominal). Larger hold capacitors (55 fF) absorb the kick, and the worst device in the same run is then at 1.3012 V.
