@@ -1,220 +1,438 @@
 * Comparator preamplifier
 
 .subckt cmp_preamp inp inn outp outn vdda vddl vnb vpb vss
+* Nothing here draws from vddl since the loads moved to vdda. The port stays for the level above.
 
-* level shift
-xsrcp sp vpb vdda vdda sg13_lv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6e-12 ps=48.8e-6 pd=41.2e-6 ; 2:1 with vpb, 200 uA, large for matching
-xsrcn sn vpb vdda vdda sg13_lv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6e-12 ps=48.8e-6 pd=41.2e-6 ; 2:1 with vpb, 200 uA, large for matching
-xfolp dp inp sp sp sg13_lv_pmos w=160u l=1.4u ng=16 as=27.2e-12 ad=24e-12 ps=193.6e-6 pd=176e-6 ; 224 um2 for matching, lift near 0.6 V
-xfoln dn inn sn sn sg13_lv_pmos w=160u l=1.4u ng=16 as=27.2e-12 ad=24e-12 ps=193.6e-6 pd=176e-6 ; 224 um2 for matching, lift near 0.6 V
-xsinkp dp dp vss vss sg13_lv_nmos w=70u l=1.5u ng=4 as=13.1e-12 ad=10.5e-12 ps=86.4e-6 pd=71.2e-6 ; 105 um2, about 0.35 V at 200 uA
-xsinkn dn dn vss vss sg13_lv_nmos w=70u l=1.5u ng=4 as=13.1e-12 ad=10.5e-12 ps=86.4e-6 pd=71.2e-6 ; 105 um2, about 0.35 V at 200 uA
+* follower sources
+xsrcp bp vpb vdda vdda sg13_lv_pmos w=64u l=3.2u ng=4 as=10.88e-12 ad=9.6e-12 ps=78.08e-6 pd=65.92e-6 ; 100 uA, 205 um2
+xsrcn bn vpb vdda vdda sg13_lv_pmos w=64u l=3.2u ng=4 as=10.88e-12 ad=9.6e-12 ps=78.08e-6 pd=65.92e-6 ; 100 uA, 205 um2
+
+* followers
+* The lift is one VSG at 100 uA, no more than the tail needs (bases 0.95 V and tail 0.23 V at ss_cold).
+* Each follower sits in its own n-well tied to its source, and its drain returns to vss through a diode.
+xfolp dp inp bp bp sg13_lv_pmos w=560u l=0.7u ng=56 as=95.2e-12 ad=84e-12 ps=683.2e-6 pd=576.8e-6 ; 392 um2 for matching
+xfoln dn inn bn bn sg13_lv_pmos w=560u l=0.7u ng=56 as=95.2e-12 ad=84e-12 ps=683.2e-6 pd=576.8e-6 ; 392 um2 for matching
+xsinkp dp dp vss vss sg13_lv_nmos w=50u l=2u ng=4 as=8.5e-12 ad=7.5e-12 ps=62.6e-6 pd=56.6e-6 ; 100 um2, about 0.35 V at 100 uA
+xsinkn dn dn vss vss sg13_lv_nmos w=50u l=2u ng=4 as=8.5e-12 ad=7.5e-12 ps=62.6e-6 pd=56.6e-6 ; 100 um2, about 0.35 V at 100 uA
 
 * input pair, inp side
-xqp1 outn sp tail vss npn13G2 Nx=1 ; unit 1 of 96, separate mismatch draw
-xqp2 outn sp tail vss npn13G2 Nx=1 ; unit 2 of 96, separate mismatch draw
-xqp3 outn sp tail vss npn13G2 Nx=1 ; unit 3 of 96, separate mismatch draw
-xqp4 outn sp tail vss npn13G2 Nx=1 ; unit 4 of 96, separate mismatch draw
-xqp5 outn sp tail vss npn13G2 Nx=1 ; unit 5 of 96, separate mismatch draw
-xqp6 outn sp tail vss npn13G2 Nx=1 ; unit 6 of 96, separate mismatch draw
-xqp7 outn sp tail vss npn13G2 Nx=1 ; unit 7 of 96, separate mismatch draw
-xqp8 outn sp tail vss npn13G2 Nx=1 ; unit 8 of 96, separate mismatch draw
-xqp9 outn sp tail vss npn13G2 Nx=1 ; unit 9 of 96, separate mismatch draw
-xqp10 outn sp tail vss npn13G2 Nx=1 ; unit 10 of 96, separate mismatch draw
-xqp11 outn sp tail vss npn13G2 Nx=1 ; unit 11 of 96, separate mismatch draw
-xqp12 outn sp tail vss npn13G2 Nx=1 ; unit 12 of 96, separate mismatch draw
-xqp13 outn sp tail vss npn13G2 Nx=1 ; unit 13 of 96, separate mismatch draw
-xqp14 outn sp tail vss npn13G2 Nx=1 ; unit 14 of 96, separate mismatch draw
-xqp15 outn sp tail vss npn13G2 Nx=1 ; unit 15 of 96, separate mismatch draw
-xqp16 outn sp tail vss npn13G2 Nx=1 ; unit 16 of 96, separate mismatch draw
-xqp17 outn sp tail vss npn13G2 Nx=1 ; unit 17 of 96, separate mismatch draw
-xqp18 outn sp tail vss npn13G2 Nx=1 ; unit 18 of 96, separate mismatch draw
-xqp19 outn sp tail vss npn13G2 Nx=1 ; unit 19 of 96, separate mismatch draw
-xqp20 outn sp tail vss npn13G2 Nx=1 ; unit 20 of 96, separate mismatch draw
-xqp21 outn sp tail vss npn13G2 Nx=1 ; unit 21 of 96, separate mismatch draw
-xqp22 outn sp tail vss npn13G2 Nx=1 ; unit 22 of 96, separate mismatch draw
-xqp23 outn sp tail vss npn13G2 Nx=1 ; unit 23 of 96, separate mismatch draw
-xqp24 outn sp tail vss npn13G2 Nx=1 ; unit 24 of 96, separate mismatch draw
-xqp25 outn sp tail vss npn13G2 Nx=1 ; unit 25 of 96, separate mismatch draw
-xqp26 outn sp tail vss npn13G2 Nx=1 ; unit 26 of 96, separate mismatch draw
-xqp27 outn sp tail vss npn13G2 Nx=1 ; unit 27 of 96, separate mismatch draw
-xqp28 outn sp tail vss npn13G2 Nx=1 ; unit 28 of 96, separate mismatch draw
-xqp29 outn sp tail vss npn13G2 Nx=1 ; unit 29 of 96, separate mismatch draw
-xqp30 outn sp tail vss npn13G2 Nx=1 ; unit 30 of 96, separate mismatch draw
-xqp31 outn sp tail vss npn13G2 Nx=1 ; unit 31 of 96, separate mismatch draw
-xqp32 outn sp tail vss npn13G2 Nx=1 ; unit 32 of 96, separate mismatch draw
-xqp33 outn sp tail vss npn13G2 Nx=1 ; unit 33 of 96, separate mismatch draw
-xqp34 outn sp tail vss npn13G2 Nx=1 ; unit 34 of 96, separate mismatch draw
-xqp35 outn sp tail vss npn13G2 Nx=1 ; unit 35 of 96, separate mismatch draw
-xqp36 outn sp tail vss npn13G2 Nx=1 ; unit 36 of 96, separate mismatch draw
-xqp37 outn sp tail vss npn13G2 Nx=1 ; unit 37 of 96, separate mismatch draw
-xqp38 outn sp tail vss npn13G2 Nx=1 ; unit 38 of 96, separate mismatch draw
-xqp39 outn sp tail vss npn13G2 Nx=1 ; unit 39 of 96, separate mismatch draw
-xqp40 outn sp tail vss npn13G2 Nx=1 ; unit 40 of 96, separate mismatch draw
-xqp41 outn sp tail vss npn13G2 Nx=1 ; unit 41 of 96, separate mismatch draw
-xqp42 outn sp tail vss npn13G2 Nx=1 ; unit 42 of 96, separate mismatch draw
-xqp43 outn sp tail vss npn13G2 Nx=1 ; unit 43 of 96, separate mismatch draw
-xqp44 outn sp tail vss npn13G2 Nx=1 ; unit 44 of 96, separate mismatch draw
-xqp45 outn sp tail vss npn13G2 Nx=1 ; unit 45 of 96, separate mismatch draw
-xqp46 outn sp tail vss npn13G2 Nx=1 ; unit 46 of 96, separate mismatch draw
-xqp47 outn sp tail vss npn13G2 Nx=1 ; unit 47 of 96, separate mismatch draw
-xqp48 outn sp tail vss npn13G2 Nx=1 ; unit 48 of 96, separate mismatch draw
-xqp49 outn sp tail vss npn13G2 Nx=1 ; unit 49 of 96, separate mismatch draw
-xqp50 outn sp tail vss npn13G2 Nx=1 ; unit 50 of 96, separate mismatch draw
-xqp51 outn sp tail vss npn13G2 Nx=1 ; unit 51 of 96, separate mismatch draw
-xqp52 outn sp tail vss npn13G2 Nx=1 ; unit 52 of 96, separate mismatch draw
-xqp53 outn sp tail vss npn13G2 Nx=1 ; unit 53 of 96, separate mismatch draw
-xqp54 outn sp tail vss npn13G2 Nx=1 ; unit 54 of 96, separate mismatch draw
-xqp55 outn sp tail vss npn13G2 Nx=1 ; unit 55 of 96, separate mismatch draw
-xqp56 outn sp tail vss npn13G2 Nx=1 ; unit 56 of 96, separate mismatch draw
-xqp57 outn sp tail vss npn13G2 Nx=1 ; unit 57 of 96, separate mismatch draw
-xqp58 outn sp tail vss npn13G2 Nx=1 ; unit 58 of 96, separate mismatch draw
-xqp59 outn sp tail vss npn13G2 Nx=1 ; unit 59 of 96, separate mismatch draw
-xqp60 outn sp tail vss npn13G2 Nx=1 ; unit 60 of 96, separate mismatch draw
-xqp61 outn sp tail vss npn13G2 Nx=1 ; unit 61 of 96, separate mismatch draw
-xqp62 outn sp tail vss npn13G2 Nx=1 ; unit 62 of 96, separate mismatch draw
-xqp63 outn sp tail vss npn13G2 Nx=1 ; unit 63 of 96, separate mismatch draw
-xqp64 outn sp tail vss npn13G2 Nx=1 ; unit 64 of 96, separate mismatch draw
-xqp65 outn sp tail vss npn13G2 Nx=1 ; unit 65 of 96, separate mismatch draw
-xqp66 outn sp tail vss npn13G2 Nx=1 ; unit 66 of 96, separate mismatch draw
-xqp67 outn sp tail vss npn13G2 Nx=1 ; unit 67 of 96, separate mismatch draw
-xqp68 outn sp tail vss npn13G2 Nx=1 ; unit 68 of 96, separate mismatch draw
-xqp69 outn sp tail vss npn13G2 Nx=1 ; unit 69 of 96, separate mismatch draw
-xqp70 outn sp tail vss npn13G2 Nx=1 ; unit 70 of 96, separate mismatch draw
-xqp71 outn sp tail vss npn13G2 Nx=1 ; unit 71 of 96, separate mismatch draw
-xqp72 outn sp tail vss npn13G2 Nx=1 ; unit 72 of 96, separate mismatch draw
-xqp73 outn sp tail vss npn13G2 Nx=1 ; unit 73 of 96, separate mismatch draw
-xqp74 outn sp tail vss npn13G2 Nx=1 ; unit 74 of 96, separate mismatch draw
-xqp75 outn sp tail vss npn13G2 Nx=1 ; unit 75 of 96, separate mismatch draw
-xqp76 outn sp tail vss npn13G2 Nx=1 ; unit 76 of 96, separate mismatch draw
-xqp77 outn sp tail vss npn13G2 Nx=1 ; unit 77 of 96, separate mismatch draw
-xqp78 outn sp tail vss npn13G2 Nx=1 ; unit 78 of 96, separate mismatch draw
-xqp79 outn sp tail vss npn13G2 Nx=1 ; unit 79 of 96, separate mismatch draw
-xqp80 outn sp tail vss npn13G2 Nx=1 ; unit 80 of 96, separate mismatch draw
-xqp81 outn sp tail vss npn13G2 Nx=1 ; unit 81 of 96, separate mismatch draw
-xqp82 outn sp tail vss npn13G2 Nx=1 ; unit 82 of 96, separate mismatch draw
-xqp83 outn sp tail vss npn13G2 Nx=1 ; unit 83 of 96, separate mismatch draw
-xqp84 outn sp tail vss npn13G2 Nx=1 ; unit 84 of 96, separate mismatch draw
-xqp85 outn sp tail vss npn13G2 Nx=1 ; unit 85 of 96, separate mismatch draw
-xqp86 outn sp tail vss npn13G2 Nx=1 ; unit 86 of 96, separate mismatch draw
-xqp87 outn sp tail vss npn13G2 Nx=1 ; unit 87 of 96, separate mismatch draw
-xqp88 outn sp tail vss npn13G2 Nx=1 ; unit 88 of 96, separate mismatch draw
-xqp89 outn sp tail vss npn13G2 Nx=1 ; unit 89 of 96, separate mismatch draw
-xqp90 outn sp tail vss npn13G2 Nx=1 ; unit 90 of 96, separate mismatch draw
-xqp91 outn sp tail vss npn13G2 Nx=1 ; unit 91 of 96, separate mismatch draw
-xqp92 outn sp tail vss npn13G2 Nx=1 ; unit 92 of 96, separate mismatch draw
-xqp93 outn sp tail vss npn13G2 Nx=1 ; unit 93 of 96, separate mismatch draw
-xqp94 outn sp tail vss npn13G2 Nx=1 ; unit 94 of 96, separate mismatch draw
-xqp95 outn sp tail vss npn13G2 Nx=1 ; unit 95 of 96, separate mismatch draw
-xqp96 outn sp tail vss npn13G2 Nx=1 ; unit 96 of 96, separate mismatch draw
+* Each unit is its own instance, so that each draws its own area mismatch.
+xqp1 cn bp tail vss npn13G2 Nx=1
+xqp2 cn bp tail vss npn13G2 Nx=1
+xqp3 cn bp tail vss npn13G2 Nx=1
+xqp4 cn bp tail vss npn13G2 Nx=1
+xqp5 cn bp tail vss npn13G2 Nx=1
+xqp6 cn bp tail vss npn13G2 Nx=1
+xqp7 cn bp tail vss npn13G2 Nx=1
+xqp8 cn bp tail vss npn13G2 Nx=1
+xqp9 cn bp tail vss npn13G2 Nx=1
+xqp10 cn bp tail vss npn13G2 Nx=1
+xqp11 cn bp tail vss npn13G2 Nx=1
+xqp12 cn bp tail vss npn13G2 Nx=1
+xqp13 cn bp tail vss npn13G2 Nx=1
+xqp14 cn bp tail vss npn13G2 Nx=1
+xqp15 cn bp tail vss npn13G2 Nx=1
+xqp16 cn bp tail vss npn13G2 Nx=1
+xqp17 cn bp tail vss npn13G2 Nx=1
+xqp18 cn bp tail vss npn13G2 Nx=1
+xqp19 cn bp tail vss npn13G2 Nx=1
+xqp20 cn bp tail vss npn13G2 Nx=1
+xqp21 cn bp tail vss npn13G2 Nx=1
+xqp22 cn bp tail vss npn13G2 Nx=1
+xqp23 cn bp tail vss npn13G2 Nx=1
+xqp24 cn bp tail vss npn13G2 Nx=1
+xqp25 cn bp tail vss npn13G2 Nx=1
+xqp26 cn bp tail vss npn13G2 Nx=1
+xqp27 cn bp tail vss npn13G2 Nx=1
+xqp28 cn bp tail vss npn13G2 Nx=1
+xqp29 cn bp tail vss npn13G2 Nx=1
+xqp30 cn bp tail vss npn13G2 Nx=1
+xqp31 cn bp tail vss npn13G2 Nx=1
+xqp32 cn bp tail vss npn13G2 Nx=1
+xqp33 cn bp tail vss npn13G2 Nx=1
+xqp34 cn bp tail vss npn13G2 Nx=1
+xqp35 cn bp tail vss npn13G2 Nx=1
+xqp36 cn bp tail vss npn13G2 Nx=1
+xqp37 cn bp tail vss npn13G2 Nx=1
+xqp38 cn bp tail vss npn13G2 Nx=1
+xqp39 cn bp tail vss npn13G2 Nx=1
+xqp40 cn bp tail vss npn13G2 Nx=1
+xqp41 cn bp tail vss npn13G2 Nx=1
+xqp42 cn bp tail vss npn13G2 Nx=1
+xqp43 cn bp tail vss npn13G2 Nx=1
+xqp44 cn bp tail vss npn13G2 Nx=1
+xqp45 cn bp tail vss npn13G2 Nx=1
+xqp46 cn bp tail vss npn13G2 Nx=1
+xqp47 cn bp tail vss npn13G2 Nx=1
+xqp48 cn bp tail vss npn13G2 Nx=1
+xqp49 cn bp tail vss npn13G2 Nx=1
+xqp50 cn bp tail vss npn13G2 Nx=1
+xqp51 cn bp tail vss npn13G2 Nx=1
+xqp52 cn bp tail vss npn13G2 Nx=1
+xqp53 cn bp tail vss npn13G2 Nx=1
+xqp54 cn bp tail vss npn13G2 Nx=1
+xqp55 cn bp tail vss npn13G2 Nx=1
+xqp56 cn bp tail vss npn13G2 Nx=1
+xqp57 cn bp tail vss npn13G2 Nx=1
+xqp58 cn bp tail vss npn13G2 Nx=1
+xqp59 cn bp tail vss npn13G2 Nx=1
+xqp60 cn bp tail vss npn13G2 Nx=1
+xqp61 cn bp tail vss npn13G2 Nx=1
+xqp62 cn bp tail vss npn13G2 Nx=1
+xqp63 cn bp tail vss npn13G2 Nx=1
+xqp64 cn bp tail vss npn13G2 Nx=1
+xqp65 cn bp tail vss npn13G2 Nx=1
+xqp66 cn bp tail vss npn13G2 Nx=1
+xqp67 cn bp tail vss npn13G2 Nx=1
+xqp68 cn bp tail vss npn13G2 Nx=1
+xqp69 cn bp tail vss npn13G2 Nx=1
+xqp70 cn bp tail vss npn13G2 Nx=1
+xqp71 cn bp tail vss npn13G2 Nx=1
+xqp72 cn bp tail vss npn13G2 Nx=1
+xqp73 cn bp tail vss npn13G2 Nx=1
+xqp74 cn bp tail vss npn13G2 Nx=1
+xqp75 cn bp tail vss npn13G2 Nx=1
+xqp76 cn bp tail vss npn13G2 Nx=1
+xqp77 cn bp tail vss npn13G2 Nx=1
+xqp78 cn bp tail vss npn13G2 Nx=1
+xqp79 cn bp tail vss npn13G2 Nx=1
+xqp80 cn bp tail vss npn13G2 Nx=1
+xqp81 cn bp tail vss npn13G2 Nx=1
+xqp82 cn bp tail vss npn13G2 Nx=1
+xqp83 cn bp tail vss npn13G2 Nx=1
+xqp84 cn bp tail vss npn13G2 Nx=1
+xqp85 cn bp tail vss npn13G2 Nx=1
+xqp86 cn bp tail vss npn13G2 Nx=1
+xqp87 cn bp tail vss npn13G2 Nx=1
+xqp88 cn bp tail vss npn13G2 Nx=1
+xqp89 cn bp tail vss npn13G2 Nx=1
+xqp90 cn bp tail vss npn13G2 Nx=1
+xqp91 cn bp tail vss npn13G2 Nx=1
+xqp92 cn bp tail vss npn13G2 Nx=1
+xqp93 cn bp tail vss npn13G2 Nx=1
+xqp94 cn bp tail vss npn13G2 Nx=1
+xqp95 cn bp tail vss npn13G2 Nx=1
+xqp96 cn bp tail vss npn13G2 Nx=1
+xqp97 cn bp tail vss npn13G2 Nx=1
+xqp98 cn bp tail vss npn13G2 Nx=1
+xqp99 cn bp tail vss npn13G2 Nx=1
+xqp100 cn bp tail vss npn13G2 Nx=1
+xqp101 cn bp tail vss npn13G2 Nx=1
+xqp102 cn bp tail vss npn13G2 Nx=1
+xqp103 cn bp tail vss npn13G2 Nx=1
+xqp104 cn bp tail vss npn13G2 Nx=1
+xqp105 cn bp tail vss npn13G2 Nx=1
+xqp106 cn bp tail vss npn13G2 Nx=1
+xqp107 cn bp tail vss npn13G2 Nx=1
+xqp108 cn bp tail vss npn13G2 Nx=1
+xqp109 cn bp tail vss npn13G2 Nx=1
+xqp110 cn bp tail vss npn13G2 Nx=1
+xqp111 cn bp tail vss npn13G2 Nx=1
+xqp112 cn bp tail vss npn13G2 Nx=1
+xqp113 cn bp tail vss npn13G2 Nx=1
+xqp114 cn bp tail vss npn13G2 Nx=1
+xqp115 cn bp tail vss npn13G2 Nx=1
+xqp116 cn bp tail vss npn13G2 Nx=1
+xqp117 cn bp tail vss npn13G2 Nx=1
+xqp118 cn bp tail vss npn13G2 Nx=1
+xqp119 cn bp tail vss npn13G2 Nx=1
+xqp120 cn bp tail vss npn13G2 Nx=1
+xqp121 cn bp tail vss npn13G2 Nx=1
+xqp122 cn bp tail vss npn13G2 Nx=1
+xqp123 cn bp tail vss npn13G2 Nx=1
+xqp124 cn bp tail vss npn13G2 Nx=1
+xqp125 cn bp tail vss npn13G2 Nx=1
+xqp126 cn bp tail vss npn13G2 Nx=1
+xqp127 cn bp tail vss npn13G2 Nx=1
+xqp128 cn bp tail vss npn13G2 Nx=1
+xqp129 cn bp tail vss npn13G2 Nx=1
+xqp130 cn bp tail vss npn13G2 Nx=1
+xqp131 cn bp tail vss npn13G2 Nx=1
+xqp132 cn bp tail vss npn13G2 Nx=1
+xqp133 cn bp tail vss npn13G2 Nx=1
+xqp134 cn bp tail vss npn13G2 Nx=1
+xqp135 cn bp tail vss npn13G2 Nx=1
+xqp136 cn bp tail vss npn13G2 Nx=1
+xqp137 cn bp tail vss npn13G2 Nx=1
+xqp138 cn bp tail vss npn13G2 Nx=1
+xqp139 cn bp tail vss npn13G2 Nx=1
+xqp140 cn bp tail vss npn13G2 Nx=1
+xqp141 cn bp tail vss npn13G2 Nx=1
+xqp142 cn bp tail vss npn13G2 Nx=1
+xqp143 cn bp tail vss npn13G2 Nx=1
+xqp144 cn bp tail vss npn13G2 Nx=1
+xqp145 cn bp tail vss npn13G2 Nx=1
+xqp146 cn bp tail vss npn13G2 Nx=1
+xqp147 cn bp tail vss npn13G2 Nx=1
+xqp148 cn bp tail vss npn13G2 Nx=1
+xqp149 cn bp tail vss npn13G2 Nx=1
+xqp150 cn bp tail vss npn13G2 Nx=1
+xqp151 cn bp tail vss npn13G2 Nx=1
+xqp152 cn bp tail vss npn13G2 Nx=1
+xqp153 cn bp tail vss npn13G2 Nx=1
+xqp154 cn bp tail vss npn13G2 Nx=1
+xqp155 cn bp tail vss npn13G2 Nx=1
+xqp156 cn bp tail vss npn13G2 Nx=1
+xqp157 cn bp tail vss npn13G2 Nx=1
+xqp158 cn bp tail vss npn13G2 Nx=1
+xqp159 cn bp tail vss npn13G2 Nx=1
+xqp160 cn bp tail vss npn13G2 Nx=1
+xqp161 cn bp tail vss npn13G2 Nx=1
+xqp162 cn bp tail vss npn13G2 Nx=1
+xqp163 cn bp tail vss npn13G2 Nx=1
+xqp164 cn bp tail vss npn13G2 Nx=1
+xqp165 cn bp tail vss npn13G2 Nx=1
+xqp166 cn bp tail vss npn13G2 Nx=1
+xqp167 cn bp tail vss npn13G2 Nx=1
+xqp168 cn bp tail vss npn13G2 Nx=1
+xqp169 cn bp tail vss npn13G2 Nx=1
+xqp170 cn bp tail vss npn13G2 Nx=1
+xqp171 cn bp tail vss npn13G2 Nx=1
+xqp172 cn bp tail vss npn13G2 Nx=1
+xqp173 cn bp tail vss npn13G2 Nx=1
+xqp174 cn bp tail vss npn13G2 Nx=1
+xqp175 cn bp tail vss npn13G2 Nx=1
+xqp176 cn bp tail vss npn13G2 Nx=1
+xqp177 cn bp tail vss npn13G2 Nx=1
+xqp178 cn bp tail vss npn13G2 Nx=1
+xqp179 cn bp tail vss npn13G2 Nx=1
+xqp180 cn bp tail vss npn13G2 Nx=1
+xqp181 cn bp tail vss npn13G2 Nx=1
+xqp182 cn bp tail vss npn13G2 Nx=1
+xqp183 cn bp tail vss npn13G2 Nx=1
+xqp184 cn bp tail vss npn13G2 Nx=1
+xqp185 cn bp tail vss npn13G2 Nx=1
+xqp186 cn bp tail vss npn13G2 Nx=1
+xqp187 cn bp tail vss npn13G2 Nx=1
+xqp188 cn bp tail vss npn13G2 Nx=1
+xqp189 cn bp tail vss npn13G2 Nx=1
+xqp190 cn bp tail vss npn13G2 Nx=1
+xqp191 cn bp tail vss npn13G2 Nx=1
+xqp192 cn bp tail vss npn13G2 Nx=1
 
 * input pair, inn side
-xqn1 outp sn tail vss npn13G2 Nx=1 ; unit 1 of 96, separate mismatch draw
-xqn2 outp sn tail vss npn13G2 Nx=1 ; unit 2 of 96, separate mismatch draw
-xqn3 outp sn tail vss npn13G2 Nx=1 ; unit 3 of 96, separate mismatch draw
-xqn4 outp sn tail vss npn13G2 Nx=1 ; unit 4 of 96, separate mismatch draw
-xqn5 outp sn tail vss npn13G2 Nx=1 ; unit 5 of 96, separate mismatch draw
-xqn6 outp sn tail vss npn13G2 Nx=1 ; unit 6 of 96, separate mismatch draw
-xqn7 outp sn tail vss npn13G2 Nx=1 ; unit 7 of 96, separate mismatch draw
-xqn8 outp sn tail vss npn13G2 Nx=1 ; unit 8 of 96, separate mismatch draw
-xqn9 outp sn tail vss npn13G2 Nx=1 ; unit 9 of 96, separate mismatch draw
-xqn10 outp sn tail vss npn13G2 Nx=1 ; unit 10 of 96, separate mismatch draw
-xqn11 outp sn tail vss npn13G2 Nx=1 ; unit 11 of 96, separate mismatch draw
-xqn12 outp sn tail vss npn13G2 Nx=1 ; unit 12 of 96, separate mismatch draw
-xqn13 outp sn tail vss npn13G2 Nx=1 ; unit 13 of 96, separate mismatch draw
-xqn14 outp sn tail vss npn13G2 Nx=1 ; unit 14 of 96, separate mismatch draw
-xqn15 outp sn tail vss npn13G2 Nx=1 ; unit 15 of 96, separate mismatch draw
-xqn16 outp sn tail vss npn13G2 Nx=1 ; unit 16 of 96, separate mismatch draw
-xqn17 outp sn tail vss npn13G2 Nx=1 ; unit 17 of 96, separate mismatch draw
-xqn18 outp sn tail vss npn13G2 Nx=1 ; unit 18 of 96, separate mismatch draw
-xqn19 outp sn tail vss npn13G2 Nx=1 ; unit 19 of 96, separate mismatch draw
-xqn20 outp sn tail vss npn13G2 Nx=1 ; unit 20 of 96, separate mismatch draw
-xqn21 outp sn tail vss npn13G2 Nx=1 ; unit 21 of 96, separate mismatch draw
-xqn22 outp sn tail vss npn13G2 Nx=1 ; unit 22 of 96, separate mismatch draw
-xqn23 outp sn tail vss npn13G2 Nx=1 ; unit 23 of 96, separate mismatch draw
-xqn24 outp sn tail vss npn13G2 Nx=1 ; unit 24 of 96, separate mismatch draw
-xqn25 outp sn tail vss npn13G2 Nx=1 ; unit 25 of 96, separate mismatch draw
-xqn26 outp sn tail vss npn13G2 Nx=1 ; unit 26 of 96, separate mismatch draw
-xqn27 outp sn tail vss npn13G2 Nx=1 ; unit 27 of 96, separate mismatch draw
-xqn28 outp sn tail vss npn13G2 Nx=1 ; unit 28 of 96, separate mismatch draw
-xqn29 outp sn tail vss npn13G2 Nx=1 ; unit 29 of 96, separate mismatch draw
-xqn30 outp sn tail vss npn13G2 Nx=1 ; unit 30 of 96, separate mismatch draw
-xqn31 outp sn tail vss npn13G2 Nx=1 ; unit 31 of 96, separate mismatch draw
-xqn32 outp sn tail vss npn13G2 Nx=1 ; unit 32 of 96, separate mismatch draw
-xqn33 outp sn tail vss npn13G2 Nx=1 ; unit 33 of 96, separate mismatch draw
-xqn34 outp sn tail vss npn13G2 Nx=1 ; unit 34 of 96, separate mismatch draw
-xqn35 outp sn tail vss npn13G2 Nx=1 ; unit 35 of 96, separate mismatch draw
-xqn36 outp sn tail vss npn13G2 Nx=1 ; unit 36 of 96, separate mismatch draw
-xqn37 outp sn tail vss npn13G2 Nx=1 ; unit 37 of 96, separate mismatch draw
-xqn38 outp sn tail vss npn13G2 Nx=1 ; unit 38 of 96, separate mismatch draw
-xqn39 outp sn tail vss npn13G2 Nx=1 ; unit 39 of 96, separate mismatch draw
-xqn40 outp sn tail vss npn13G2 Nx=1 ; unit 40 of 96, separate mismatch draw
-xqn41 outp sn tail vss npn13G2 Nx=1 ; unit 41 of 96, separate mismatch draw
-xqn42 outp sn tail vss npn13G2 Nx=1 ; unit 42 of 96, separate mismatch draw
-xqn43 outp sn tail vss npn13G2 Nx=1 ; unit 43 of 96, separate mismatch draw
-xqn44 outp sn tail vss npn13G2 Nx=1 ; unit 44 of 96, separate mismatch draw
-xqn45 outp sn tail vss npn13G2 Nx=1 ; unit 45 of 96, separate mismatch draw
-xqn46 outp sn tail vss npn13G2 Nx=1 ; unit 46 of 96, separate mismatch draw
-xqn47 outp sn tail vss npn13G2 Nx=1 ; unit 47 of 96, separate mismatch draw
-xqn48 outp sn tail vss npn13G2 Nx=1 ; unit 48 of 96, separate mismatch draw
-xqn49 outp sn tail vss npn13G2 Nx=1 ; unit 49 of 96, separate mismatch draw
-xqn50 outp sn tail vss npn13G2 Nx=1 ; unit 50 of 96, separate mismatch draw
-xqn51 outp sn tail vss npn13G2 Nx=1 ; unit 51 of 96, separate mismatch draw
-xqn52 outp sn tail vss npn13G2 Nx=1 ; unit 52 of 96, separate mismatch draw
-xqn53 outp sn tail vss npn13G2 Nx=1 ; unit 53 of 96, separate mismatch draw
-xqn54 outp sn tail vss npn13G2 Nx=1 ; unit 54 of 96, separate mismatch draw
-xqn55 outp sn tail vss npn13G2 Nx=1 ; unit 55 of 96, separate mismatch draw
-xqn56 outp sn tail vss npn13G2 Nx=1 ; unit 56 of 96, separate mismatch draw
-xqn57 outp sn tail vss npn13G2 Nx=1 ; unit 57 of 96, separate mismatch draw
-xqn58 outp sn tail vss npn13G2 Nx=1 ; unit 58 of 96, separate mismatch draw
-xqn59 outp sn tail vss npn13G2 Nx=1 ; unit 59 of 96, separate mismatch draw
-xqn60 outp sn tail vss npn13G2 Nx=1 ; unit 60 of 96, separate mismatch draw
-xqn61 outp sn tail vss npn13G2 Nx=1 ; unit 61 of 96, separate mismatch draw
-xqn62 outp sn tail vss npn13G2 Nx=1 ; unit 62 of 96, separate mismatch draw
-xqn63 outp sn tail vss npn13G2 Nx=1 ; unit 63 of 96, separate mismatch draw
-xqn64 outp sn tail vss npn13G2 Nx=1 ; unit 64 of 96, separate mismatch draw
-xqn65 outp sn tail vss npn13G2 Nx=1 ; unit 65 of 96, separate mismatch draw
-xqn66 outp sn tail vss npn13G2 Nx=1 ; unit 66 of 96, separate mismatch draw
-xqn67 outp sn tail vss npn13G2 Nx=1 ; unit 67 of 96, separate mismatch draw
-xqn68 outp sn tail vss npn13G2 Nx=1 ; unit 68 of 96, separate mismatch draw
-xqn69 outp sn tail vss npn13G2 Nx=1 ; unit 69 of 96, separate mismatch draw
-xqn70 outp sn tail vss npn13G2 Nx=1 ; unit 70 of 96, separate mismatch draw
-xqn71 outp sn tail vss npn13G2 Nx=1 ; unit 71 of 96, separate mismatch draw
-xqn72 outp sn tail vss npn13G2 Nx=1 ; unit 72 of 96, separate mismatch draw
-xqn73 outp sn tail vss npn13G2 Nx=1 ; unit 73 of 96, separate mismatch draw
-xqn74 outp sn tail vss npn13G2 Nx=1 ; unit 74 of 96, separate mismatch draw
-xqn75 outp sn tail vss npn13G2 Nx=1 ; unit 75 of 96, separate mismatch draw
-xqn76 outp sn tail vss npn13G2 Nx=1 ; unit 76 of 96, separate mismatch draw
-xqn77 outp sn tail vss npn13G2 Nx=1 ; unit 77 of 96, separate mismatch draw
-xqn78 outp sn tail vss npn13G2 Nx=1 ; unit 78 of 96, separate mismatch draw
-xqn79 outp sn tail vss npn13G2 Nx=1 ; unit 79 of 96, separate mismatch draw
-xqn80 outp sn tail vss npn13G2 Nx=1 ; unit 80 of 96, separate mismatch draw
-xqn81 outp sn tail vss npn13G2 Nx=1 ; unit 81 of 96, separate mismatch draw
-xqn82 outp sn tail vss npn13G2 Nx=1 ; unit 82 of 96, separate mismatch draw
-xqn83 outp sn tail vss npn13G2 Nx=1 ; unit 83 of 96, separate mismatch draw
-xqn84 outp sn tail vss npn13G2 Nx=1 ; unit 84 of 96, separate mismatch draw
-xqn85 outp sn tail vss npn13G2 Nx=1 ; unit 85 of 96, separate mismatch draw
-xqn86 outp sn tail vss npn13G2 Nx=1 ; unit 86 of 96, separate mismatch draw
-xqn87 outp sn tail vss npn13G2 Nx=1 ; unit 87 of 96, separate mismatch draw
-xqn88 outp sn tail vss npn13G2 Nx=1 ; unit 88 of 96, separate mismatch draw
-xqn89 outp sn tail vss npn13G2 Nx=1 ; unit 89 of 96, separate mismatch draw
-xqn90 outp sn tail vss npn13G2 Nx=1 ; unit 90 of 96, separate mismatch draw
-xqn91 outp sn tail vss npn13G2 Nx=1 ; unit 91 of 96, separate mismatch draw
-xqn92 outp sn tail vss npn13G2 Nx=1 ; unit 92 of 96, separate mismatch draw
-xqn93 outp sn tail vss npn13G2 Nx=1 ; unit 93 of 96, separate mismatch draw
-xqn94 outp sn tail vss npn13G2 Nx=1 ; unit 94 of 96, separate mismatch draw
-xqn95 outp sn tail vss npn13G2 Nx=1 ; unit 95 of 96, separate mismatch draw
-xqn96 outp sn tail vss npn13G2 Nx=1 ; unit 96 of 96, separate mismatch draw
+xqn1 cp bn tail vss npn13G2 Nx=1
+xqn2 cp bn tail vss npn13G2 Nx=1
+xqn3 cp bn tail vss npn13G2 Nx=1
+xqn4 cp bn tail vss npn13G2 Nx=1
+xqn5 cp bn tail vss npn13G2 Nx=1
+xqn6 cp bn tail vss npn13G2 Nx=1
+xqn7 cp bn tail vss npn13G2 Nx=1
+xqn8 cp bn tail vss npn13G2 Nx=1
+xqn9 cp bn tail vss npn13G2 Nx=1
+xqn10 cp bn tail vss npn13G2 Nx=1
+xqn11 cp bn tail vss npn13G2 Nx=1
+xqn12 cp bn tail vss npn13G2 Nx=1
+xqn13 cp bn tail vss npn13G2 Nx=1
+xqn14 cp bn tail vss npn13G2 Nx=1
+xqn15 cp bn tail vss npn13G2 Nx=1
+xqn16 cp bn tail vss npn13G2 Nx=1
+xqn17 cp bn tail vss npn13G2 Nx=1
+xqn18 cp bn tail vss npn13G2 Nx=1
+xqn19 cp bn tail vss npn13G2 Nx=1
+xqn20 cp bn tail vss npn13G2 Nx=1
+xqn21 cp bn tail vss npn13G2 Nx=1
+xqn22 cp bn tail vss npn13G2 Nx=1
+xqn23 cp bn tail vss npn13G2 Nx=1
+xqn24 cp bn tail vss npn13G2 Nx=1
+xqn25 cp bn tail vss npn13G2 Nx=1
+xqn26 cp bn tail vss npn13G2 Nx=1
+xqn27 cp bn tail vss npn13G2 Nx=1
+xqn28 cp bn tail vss npn13G2 Nx=1
+xqn29 cp bn tail vss npn13G2 Nx=1
+xqn30 cp bn tail vss npn13G2 Nx=1
+xqn31 cp bn tail vss npn13G2 Nx=1
+xqn32 cp bn tail vss npn13G2 Nx=1
+xqn33 cp bn tail vss npn13G2 Nx=1
+xqn34 cp bn tail vss npn13G2 Nx=1
+xqn35 cp bn tail vss npn13G2 Nx=1
+xqn36 cp bn tail vss npn13G2 Nx=1
+xqn37 cp bn tail vss npn13G2 Nx=1
+xqn38 cp bn tail vss npn13G2 Nx=1
+xqn39 cp bn tail vss npn13G2 Nx=1
+xqn40 cp bn tail vss npn13G2 Nx=1
+xqn41 cp bn tail vss npn13G2 Nx=1
+xqn42 cp bn tail vss npn13G2 Nx=1
+xqn43 cp bn tail vss npn13G2 Nx=1
+xqn44 cp bn tail vss npn13G2 Nx=1
+xqn45 cp bn tail vss npn13G2 Nx=1
+xqn46 cp bn tail vss npn13G2 Nx=1
+xqn47 cp bn tail vss npn13G2 Nx=1
+xqn48 cp bn tail vss npn13G2 Nx=1
+xqn49 cp bn tail vss npn13G2 Nx=1
+xqn50 cp bn tail vss npn13G2 Nx=1
+xqn51 cp bn tail vss npn13G2 Nx=1
+xqn52 cp bn tail vss npn13G2 Nx=1
+xqn53 cp bn tail vss npn13G2 Nx=1
+xqn54 cp bn tail vss npn13G2 Nx=1
+xqn55 cp bn tail vss npn13G2 Nx=1
+xqn56 cp bn tail vss npn13G2 Nx=1
+xqn57 cp bn tail vss npn13G2 Nx=1
+xqn58 cp bn tail vss npn13G2 Nx=1
+xqn59 cp bn tail vss npn13G2 Nx=1
+xqn60 cp bn tail vss npn13G2 Nx=1
+xqn61 cp bn tail vss npn13G2 Nx=1
+xqn62 cp bn tail vss npn13G2 Nx=1
+xqn63 cp bn tail vss npn13G2 Nx=1
+xqn64 cp bn tail vss npn13G2 Nx=1
+xqn65 cp bn tail vss npn13G2 Nx=1
+xqn66 cp bn tail vss npn13G2 Nx=1
+xqn67 cp bn tail vss npn13G2 Nx=1
+xqn68 cp bn tail vss npn13G2 Nx=1
+xqn69 cp bn tail vss npn13G2 Nx=1
+xqn70 cp bn tail vss npn13G2 Nx=1
+xqn71 cp bn tail vss npn13G2 Nx=1
+xqn72 cp bn tail vss npn13G2 Nx=1
+xqn73 cp bn tail vss npn13G2 Nx=1
+xqn74 cp bn tail vss npn13G2 Nx=1
+xqn75 cp bn tail vss npn13G2 Nx=1
+xqn76 cp bn tail vss npn13G2 Nx=1
+xqn77 cp bn tail vss npn13G2 Nx=1
+xqn78 cp bn tail vss npn13G2 Nx=1
+xqn79 cp bn tail vss npn13G2 Nx=1
+xqn80 cp bn tail vss npn13G2 Nx=1
+xqn81 cp bn tail vss npn13G2 Nx=1
+xqn82 cp bn tail vss npn13G2 Nx=1
+xqn83 cp bn tail vss npn13G2 Nx=1
+xqn84 cp bn tail vss npn13G2 Nx=1
+xqn85 cp bn tail vss npn13G2 Nx=1
+xqn86 cp bn tail vss npn13G2 Nx=1
+xqn87 cp bn tail vss npn13G2 Nx=1
+xqn88 cp bn tail vss npn13G2 Nx=1
+xqn89 cp bn tail vss npn13G2 Nx=1
+xqn90 cp bn tail vss npn13G2 Nx=1
+xqn91 cp bn tail vss npn13G2 Nx=1
+xqn92 cp bn tail vss npn13G2 Nx=1
+xqn93 cp bn tail vss npn13G2 Nx=1
+xqn94 cp bn tail vss npn13G2 Nx=1
+xqn95 cp bn tail vss npn13G2 Nx=1
+xqn96 cp bn tail vss npn13G2 Nx=1
+xqn97 cp bn tail vss npn13G2 Nx=1
+xqn98 cp bn tail vss npn13G2 Nx=1
+xqn99 cp bn tail vss npn13G2 Nx=1
+xqn100 cp bn tail vss npn13G2 Nx=1
+xqn101 cp bn tail vss npn13G2 Nx=1
+xqn102 cp bn tail vss npn13G2 Nx=1
+xqn103 cp bn tail vss npn13G2 Nx=1
+xqn104 cp bn tail vss npn13G2 Nx=1
+xqn105 cp bn tail vss npn13G2 Nx=1
+xqn106 cp bn tail vss npn13G2 Nx=1
+xqn107 cp bn tail vss npn13G2 Nx=1
+xqn108 cp bn tail vss npn13G2 Nx=1
+xqn109 cp bn tail vss npn13G2 Nx=1
+xqn110 cp bn tail vss npn13G2 Nx=1
+xqn111 cp bn tail vss npn13G2 Nx=1
+xqn112 cp bn tail vss npn13G2 Nx=1
+xqn113 cp bn tail vss npn13G2 Nx=1
+xqn114 cp bn tail vss npn13G2 Nx=1
+xqn115 cp bn tail vss npn13G2 Nx=1
+xqn116 cp bn tail vss npn13G2 Nx=1
+xqn117 cp bn tail vss npn13G2 Nx=1
+xqn118 cp bn tail vss npn13G2 Nx=1
+xqn119 cp bn tail vss npn13G2 Nx=1
+xqn120 cp bn tail vss npn13G2 Nx=1
+xqn121 cp bn tail vss npn13G2 Nx=1
+xqn122 cp bn tail vss npn13G2 Nx=1
+xqn123 cp bn tail vss npn13G2 Nx=1
+xqn124 cp bn tail vss npn13G2 Nx=1
+xqn125 cp bn tail vss npn13G2 Nx=1
+xqn126 cp bn tail vss npn13G2 Nx=1
+xqn127 cp bn tail vss npn13G2 Nx=1
+xqn128 cp bn tail vss npn13G2 Nx=1
+xqn129 cp bn tail vss npn13G2 Nx=1
+xqn130 cp bn tail vss npn13G2 Nx=1
+xqn131 cp bn tail vss npn13G2 Nx=1
+xqn132 cp bn tail vss npn13G2 Nx=1
+xqn133 cp bn tail vss npn13G2 Nx=1
+xqn134 cp bn tail vss npn13G2 Nx=1
+xqn135 cp bn tail vss npn13G2 Nx=1
+xqn136 cp bn tail vss npn13G2 Nx=1
+xqn137 cp bn tail vss npn13G2 Nx=1
+xqn138 cp bn tail vss npn13G2 Nx=1
+xqn139 cp bn tail vss npn13G2 Nx=1
+xqn140 cp bn tail vss npn13G2 Nx=1
+xqn141 cp bn tail vss npn13G2 Nx=1
+xqn142 cp bn tail vss npn13G2 Nx=1
+xqn143 cp bn tail vss npn13G2 Nx=1
+xqn144 cp bn tail vss npn13G2 Nx=1
+xqn145 cp bn tail vss npn13G2 Nx=1
+xqn146 cp bn tail vss npn13G2 Nx=1
+xqn147 cp bn tail vss npn13G2 Nx=1
+xqn148 cp bn tail vss npn13G2 Nx=1
+xqn149 cp bn tail vss npn13G2 Nx=1
+xqn150 cp bn tail vss npn13G2 Nx=1
+xqn151 cp bn tail vss npn13G2 Nx=1
+xqn152 cp bn tail vss npn13G2 Nx=1
+xqn153 cp bn tail vss npn13G2 Nx=1
+xqn154 cp bn tail vss npn13G2 Nx=1
+xqn155 cp bn tail vss npn13G2 Nx=1
+xqn156 cp bn tail vss npn13G2 Nx=1
+xqn157 cp bn tail vss npn13G2 Nx=1
+xqn158 cp bn tail vss npn13G2 Nx=1
+xqn159 cp bn tail vss npn13G2 Nx=1
+xqn160 cp bn tail vss npn13G2 Nx=1
+xqn161 cp bn tail vss npn13G2 Nx=1
+xqn162 cp bn tail vss npn13G2 Nx=1
+xqn163 cp bn tail vss npn13G2 Nx=1
+xqn164 cp bn tail vss npn13G2 Nx=1
+xqn165 cp bn tail vss npn13G2 Nx=1
+xqn166 cp bn tail vss npn13G2 Nx=1
+xqn167 cp bn tail vss npn13G2 Nx=1
+xqn168 cp bn tail vss npn13G2 Nx=1
+xqn169 cp bn tail vss npn13G2 Nx=1
+xqn170 cp bn tail vss npn13G2 Nx=1
+xqn171 cp bn tail vss npn13G2 Nx=1
+xqn172 cp bn tail vss npn13G2 Nx=1
+xqn173 cp bn tail vss npn13G2 Nx=1
+xqn174 cp bn tail vss npn13G2 Nx=1
+xqn175 cp bn tail vss npn13G2 Nx=1
+xqn176 cp bn tail vss npn13G2 Nx=1
+xqn177 cp bn tail vss npn13G2 Nx=1
+xqn178 cp bn tail vss npn13G2 Nx=1
+xqn179 cp bn tail vss npn13G2 Nx=1
+xqn180 cp bn tail vss npn13G2 Nx=1
+xqn181 cp bn tail vss npn13G2 Nx=1
+xqn182 cp bn tail vss npn13G2 Nx=1
+xqn183 cp bn tail vss npn13G2 Nx=1
+xqn184 cp bn tail vss npn13G2 Nx=1
+xqn185 cp bn tail vss npn13G2 Nx=1
+xqn186 cp bn tail vss npn13G2 Nx=1
+xqn187 cp bn tail vss npn13G2 Nx=1
+xqn188 cp bn tail vss npn13G2 Nx=1
+xqn189 cp bn tail vss npn13G2 Nx=1
+xqn190 cp bn tail vss npn13G2 Nx=1
+xqn191 cp bn tail vss npn13G2 Nx=1
+xqn192 cp bn tail vss npn13G2 Nx=1
 
 * tail and loads
-xtail tail vnb vss vss sg13_lv_nmos w=20u l=1u ng=2 as=3.4e-12 ad=3e-12 ps=24.4e-6 pd=20.6e-6 ; 2:1 with vnb, 200 uA
-xloadp vddl outp vss rppd w=2e-6 l=27e-6 ; 3.5 kohm, 0.35 V drop sets gain above 10
-xloadn vddl outn vss rppd w=2e-6 l=27e-6 ; 3.5 kohm, 0.35 V drop sets gain above 10
+* The loads sit on vdda, so the collectors stay above the bases at balance at every corner.
+xtail tail vnb vss vss sg13_lv_nmos w=30u l=1u ng=2 as=5.4e-12 ad=4.5e-12 ps=38.7e-6 pd=32.4e-6 ; 350 uA from vnb
+xloadp vdda cp vss rppd w=4e-6 l=30.3e-6 ; 2 kohm
+xloadn vdda cn vss rppd w=4e-6 l=30.3e-6 ; 2 kohm
 
-* wire loads across the pair
-xwirep outp vss cparasitic c=20f ; collector bus along 96 units
-xwiren outn vss cparasitic c=20f ; collector bus along 96 units
-xwiresp sp vss cparasitic c=20f ; base bus along 96 units
-xwiresn sn vss cparasitic c=20f ; base bus along 96 units
+* level shift into the latch
+* The shift is sized at the rppd's low corner, so that at ff_cold a fully steered pair leaves the idle latch input at 1.23 V.
+* The sinks are long for matching, since any spread in their 25 uA reaches the latch as offset.
+xshiftp cp outp vss rppd w=2e-6 l=107.5e-6 ; 14 kohm
+xshiftn cn outn vss rppd w=2e-6 l=107.5e-6 ; 14 kohm
+xshsinkp outp vnb vss vss sg13_lv_nmos w=17u l=12u ng=2 as=2.89e-12 ad=2.55e-12 ps=20.74e-6 pd=17.51e-6
+xshsinkn outn vnb vss vss sg13_lv_nmos w=17u l=12u ng=2 as=2.89e-12 ad=2.55e-12 ps=20.74e-6 pd=17.51e-6
+
+* wire loads along the 192 units
+xwirecp cp vss cparasitic c=20f
+xwirecn cn vss cparasitic c=20f
+xwirebp bp vss cparasitic c=20f
+xwirebn bn vss cparasitic c=20f
+xwireop outp vss cparasitic c=10f
+xwireon outn vss cparasitic c=10f
+
+* hold the latch inputs
+* Alone on the 14 kohm shift, the StrongARM's gates take a kick of about 0.2 V at each clock edge.
+* A bypass across each shift resistor ties the gate to its collector at speed, and the collector
+* capacitor absorbs the kick, which stays near 15 mV.
+xbypassp outp cp cap_cmim w=41e-6 l=41e-6 ; 2.5 pF
+xbypassn outn cn cap_cmim w=41e-6 l=41e-6 ; 2.5 pF
+xcollp cp vss cap_cmim w=41e-6 l=41e-6 ; 2.5 pF
+xcolln cn vss cap_cmim w=41e-6 l=41e-6 ; 2.5 pF
 
 .ends cmp_preamp
