@@ -24,6 +24,6 @@ test: setup all
 
 # Run the typical eye and trim, and plot them
 main: setup all
-	signoff sim signoff/tia.toml chip_eye --corner tt
-	signoff sim signoff/tia.toml chip_cal --corner tt
+	signoff sim signoff/tia.toml chip_eye --corner tt --samples 0
+	signoff sim signoff/tia.toml chip_cal --corner tt --samples 0
 	PYTHONPATH=. python3 scripts/plot_main.py --eye $(SIM)/tia.sim.chip_eye/spec/chip_eye/tt --cal $(SIM)/tia.sim.chip_cal/spec/chip_cal/tt --out doc/plots

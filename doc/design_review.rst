@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan, and again after the first cut was simulated. The table keeps each finding with its failing case, its severity, the fix, and the run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from the schematic in the CI run of `bash .ci/run` on commit ac02235 (2026-12-22), with five fixed-seed mismatch samples at each corner for chip_cal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 25 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Run
+     - Figure
+   * - R1
+     - Serious
+     - ff_cold: preamp loads on vdda would lift the latch's NMOS gates to 1.58 V
+     - Collectors on vdda, then an rppd level shift with mirrored sinks, sized by calculation for 1.23 V on the idle latch input with the pair fully steered at ff_cold (not simulated separately)
+     - chip_cal mos_vmax_v at ff_cold
+     - 1.3395 V at ff_cold sample 3, over 1.32 V (open, the latch output kicked above vddl)
+   * - R2
+     - Serious
+     - ff_cold: 1.2 V devices on vddd at 1.32 V are kicked past the limit by every edge
+     - Every 1.2 V device on vddl, 66 to 73 mV below vddd
+     - chip_cal mos_vmax_v at ff_cold
+     - as R1; 1.2078 V at tt, 1.1424 V at ss_hot, 1.1858 V at ss_cold
+   * - R3
+     - Serious
+     - ff_cold ramp: a comparator follower reaches 1.37 V source to drain
+     - Follower drains return through a diode-connected NMOS
+     - chip_cal mos_vmax_v at ff_cold, from the ramp
+     - not printed separately; the worst MOS at ff_cold is the latch (R1)
+   * - R4
+     - Serious
+     - ss_hot: postamp base current through an 8 kohm low-pass uses up the DAC range
+     - ref_lpf of 900 ohm and 16.4 pF, four units a side, range from mean plus five sigma
+     - chip_cal code and offset_pretrim_mv at ss_hot
+     - codes 23 to 29 at ss_hot, offset before trim 6.4 to 12.7 mV at ss_hot
+   * - R5
+     - Serious
+     - tt and ff_cold: loop gain set by the PMOS ro, coil takes the phase margin
+     - Rd across the PMOS, coil of 1.5 nH
+     - loop pm_deg and loop_gain, ac peaking_db at ff_cold
+     - 84.1 deg at ff_cold and 600 fF, loop gain 19.7, peaking 0.0075 dB
+   * - R6
+     - Serious
+     - every corner: the replica loop has no input capacitance, 19 to 25 degrees
+     - Dummy photodiode of 1.2 pF through 10 ohm on inr
+     - loop pm_replica_deg
+     - 94.7 deg at ff_cold, 97.5 deg at ss_hot
+   * - R7
+     - Serious
+     - ss_hot: 16 units a side give 3.3 mV of comparator offset at three sigma
+     - 192 units a side, followers of 392 um2
+     - cmp_offset offset_mv, 3 sigma of 20 samples at ss_hot
+     - 1.65 mV at 3 sigma of 20 samples at ss_hot
+   * - R8
+     - Minor
+     - noise table left out the bond, output stage and coil
+     - Budget corrected to 5.6 pA/rtHz
+     - noise in_pa, rppd noise checked in every run
+     - 5.51 pA/rtHz at ss_hot and 600 fF
+   * - R9
+     - Minor
+     - ss_cold: postamp tail below 0.2 V
+     - Postamp at a third of Q1's current density
+     - operating point of chip_eye at ss_cold (not printed as a figure)
+     - not printed; no run here shows the tail voltage
+   * - R10
+     - Minor
+     - wcs at 85 C: 8 settling cycles are only 3.3 time constants
+     - Time constant at most 19 ns, 10 settling cycles a bit
+     - chip_cal cal_time_us
+     - 0.753 us at every corner and sample
+   * - R11
+     - Minor
+     - a plain AND gate fires the latch twice a bit
+     - cmp_en moves on the falling edge, gate passes whole pulses
+     - chip_cal latch_fires
+     - 6 firings in every corner and sample
+   * - R12
+     - Minor
+     - chip_eye CPU time underestimated
+     - Budget of 2 to 4 minutes
+     - chip_eye at tt, 2 min 40 s on one thread
+     - chip_eye at ss_hot did not finish within 15 minutes in that CI run (open)
+   * - R13
+     - Serious
+     - ff_cold: logic on vddd drives 1.32 V gates, hidden by bridges at vddl
+     - Logic on vddl, bridges at vddl's level, clk and rst_n divided by 0.95 and buffered on vddl
+     - chip_cal mos_vmax_v at ff_cold; the flow's setup slack of 1.5 ns is pending with the flow
+     - 1.3395 V at ff_cold (see R1); no input buffer is the worst device
+   * - R14
+     - Serious
+     - every corner: the comparator pair saturated by 0.27 to 0.54 V
+     - Bases lifted only one VSG, collectors on vdda, separate rppd level shift
+     - cmp_offset vbc_v at every corner
+     - -0.110, -0.042, -0.060 and -0.179 V at tt, ss_hot, ss_cold and ff_cold
+   * - R15
+     - Serious
+     - tt: shorting the coil raised the bandwidth, the loop was single-pole
+     - Not fixed in this cut; the load and coil are resized with the corners
+     - open, in signoff/pending under resistive_load_record
+     - not run
+   * - R16
+     - Serious
+     - each DAC group was one device with m, one mismatch draw
+     - Every unit its own instance
+     - chip_cal with five mismatch samples at every corner
+     - final offset 1.86 mV at most, codes 23 to 30 over 20 samples
+
+Open findings
+-------------
+
+R1, R2 and R13 are not closed. The stress scan of chip_cal at ff_cold gives 1.3395 V on the StrongARM's cross-coupled NMOS, whose drain is kicked about 85 mV above vddl at the first firing. The row mos_stress stands in signoff/pending with that figure.
+
+R12 is not closed. chip_eye at ss_hot did not finish within its 15 minutes in the CI run, with the machine fully loaded. Its time limit is now 30 minutes.
+
+R15 is not addressed in this cut. The coil still adds little, the stretch bandwidth at 1.2 pF is 0.92 GHz at ss_hot, and the record against a plain resistive load is on the pending list.

@@ -38,7 +38,47 @@ The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its l
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematic, with estimated wire loads, in the CI run of `bash .ci/run` on commit ac02235 (2026-12-22), copied from signoff's spec table. Rows are held at tt, ss_hot, ss_cold and ff_cold, and the calibration rows with five fixed-seed mismatch samples at each corner. "Worst" is the worst value over the corners and samples, taken where it says. The eye rows were not measured in that run, because chip_eye at ss_hot did not finish within the bench's time limit; at tt the whole circuit gave 1.45 kOhm, an eye of 26.9 mV and 0.97 UI (`signoff sim signoff/tia.toml chip_eye --corner tt`, schematic). Every unmet or unmeasured row is listed in `signoff/pending`, and the verdict is not SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential transimpedance at 100 MHz, 600 fF | at least 60 | 62.958 | dBOhm | ss_hot cpd=6e-13 | 62.958 | 65.475 | met on the schematic |
+| -3 dB bandwidth, 600 fF | at least 1.4 | 1.5752 | GHz | ss_hot cpd=6e-13 | 1.5752 | 2.5016 | met on the schematic |
+| -3 dB bandwidth, 1.2 pF (stretch) | at least 1 | 0.92468 | GHz | ss_hot cpd=1.2e-12 | 0.92468 | 1.5051 | missed on the schematic (stretch) |
+| Transimpedance peaking above its 100 MHz value, 600 fF to 1.2 pF | at most 1.5 | 0.0075332 | dB | ff_cold cpd=6e-13 | 1.0453e-05 | 0.0075332 | met on the schematic |
+| Phase margin of the shunt-feedback loop, 600 fF to 1.2 pF | at least 45 | 84.123 | deg | ff_cold cpd=6e-13 | 84.123 | 90.6 | met on the schematic |
+| Phase margin of the replica stage's shunt-feedback loop | at least 45 | 94.722 | deg | ff_cold | 94.722 | 97.474 | met on the schematic |
+| Input-referred noise current, rms over 10 MHz to 1.4 GHz, 600 fF (estimated from .noise) | at most 7 | 5.5085 | pA/rtHz | ss_hot cpd=6e-13 | 4.6382 | 5.5085 | met on the schematic |
+| Output return loss up to 1.4 GHz (stretch) | at least 10 | 10.189 | dB | ss_hot | 10.189 | 12.673 | met on the schematic (stretch) |
+| Transimpedance of the whole circuit in transient, typical | at least 1 | 1.4499 | kOhm | tt | 1.4499 | 1.4499 | met on the schematic |
+| Transimpedance of the whole circuit in transient | at least 1 |  | kOhm |  |  |  | not measured |
+| PRBS7 eye, vertical opening, differential | at least 12 |  | mV |  |  |  | not measured |
+| PRBS7 eye, horizontal opening | at least 0.6 |  | UI |  |  |  | not measured |
+| Supply power, both supplies | at most 30 | 18.985 | mW | tt | 18.985 | 18.985 | met on the schematic |
+| Differential output offset after calibration (magnitude) | at most 5 | 1.8605 | mV | ss_cold sample 3 | 0.025259 | 1.8605 | met on the schematic |
+| Calibration time from reset release to the done flag | at most 1 | 0.75293 | us | ss_cold sample 2 | 0.75271 | 0.75293 | met on the schematic |
+| Differential output offset before trim (magnitude, printed only) | no limit | 11.699 | mV | tt sample 1 | 3.218 | 15.33 | measured on the schematic (stretch) |
+| Largest voltage across any two terminals of any MOS device | at most 1.32 | 1.3395 | V | ff_cold sample 3 | 1.1387 | 1.3395 | missed on the schematic |
+| Largest collector-emitter voltage of any npn13G2 | at most 1.5 | 1.3663 | V | ff_cold sample 1 | 1.2308 | 1.3663 | met on the schematic |
+| Model bandwidth against the transistors, 600 fF | at most 10 |  | % |  |  |  | not measured |
+| Failed checks of the logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Violations left by the router | at most 0 |  |  |  |  |  | not measured |
+| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Comparator input offset, 3 sigma about the mean (R7) | at most 2.5 | 1.6523 | mV | ss_hot, 3sigma of 20 samples | -1.545 | 1.6523 | met on the schematic |
+| Final trim code away from both ends of the DAC range (R4) | at least 1, at most 62 | 23 |  | ss_hot sample 1 | 23 | 30 | met on the schematic |
+| Latch firings in one trim, exactly one a bit (R11) | at least 6, at most 6 | 6 |  | tt sample 1 | 6 | 6 | met on the schematic |
+| Comparator pair base-collector voltage at the trip point (R14) | at most 0 | -0.041582 | V | ss_hot | -0.17945 | -0.041582 | met on the schematic |
+
+The eye and the trim at tt (tt_sample_1 for the trim) from the same CI run, plotted by `scripts/plot_main.py`, which `make main` runs:
+
+![PRBS7 eye at tt](doc/plots/eye_tt.png)
+
+![Offset trim at tt](doc/plots/trim_tt.png)
+
 
 ## Tools
 
