@@ -38,7 +38,7 @@ The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its l
 
 ## Results
 
-The figures below are from the schematic, with estimated wire loads, in the CI run of `bash .ci/run` on commit ac02235 (2026-12-22), copied from signoff's spec table. Rows are held at tt, ss_hot, ss_cold and ff_cold, and the calibration rows with five fixed-seed mismatch samples at each corner. "Worst" is the worst value over the corners and samples, taken where it says. The eye rows were not measured in that run, because chip_eye at ss_hot did not finish within the bench's time limit; at tt the whole circuit gave 1.45 kOhm, an eye of 26.9 mV and 0.97 UI (`signoff sim signoff/tia.toml chip_eye --corner tt`, schematic). Every unmet or unmeasured row is listed in `signoff/pending`, and the verdict is not SIGNOFF PASS.
+The figures below are from the schematic, with estimated wire loads, in the CI run of `bash .ci/run` on commit ac02235 (2026-12-22), copied from signoff's spec table. Rows are held at tt, ss_hot, ss_cold and ff_cold, and the calibration rows with five fixed-seed mismatch samples at each corner. "Worst" is the worst value over the corners and samples, taken where it says. The eye rows were not measured in that run, because chip_eye at ss_hot did not finish within the bench's time limit; the same run's chip_eye gave 1.45, 1.67 and 1.45 kOhm, eyes of 27.6, 30.5 and 27.8 mV and 0.97, 0.94 and 0.98 UI at tt, ss_cold and ff_cold. Every unmet or unmeasured row is listed in `signoff/pending`, and the verdict is not SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
