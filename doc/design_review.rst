@@ -115,6 +115,8 @@ Open findings
 
 R1, R2 and R13 are not closed. The stress scan of chip_cal at ff_cold gives 1.3395 V on the StrongARM's cross-coupled NMOS, whose drain is kicked about 85 mV above vddl at the first firing. The row mos_stress stands in signoff/pending with that figure.
 
+R1 is also open at start-up. In the comparator's own runs of chip_cal at ff_cold, one latch input peaks at 1.266 to 1.270 V at 103 ns, while the level-shift sinks are still starved by the bias ramp. This is under the 1.32 V stress limit and the latch is not clocked then, but it is above the 1.26 V ceiling that R1 sets.
+
 R12 is not closed. chip_eye at ss_hot did not finish within its 15 minutes in the CI run, nor in a run alone on an idle machine, against 2 min 40 s at tt. The eye rows stand in signoff/pending.
 
 R15 is not addressed in this cut. The coil still adds little, the stretch bandwidth at 1.2 pF is 0.92 GHz at ss_hot, and the record against a plain resistive load is on the pending list.

@@ -21,6 +21,21 @@ Clock and logic interface
 
 **The logic's bridges drove before the supplies ramped.** With the bridges driving their high level from t = 0, a DAC unit sink saw 1.86 V from drain to source at 52 ns in chip_cal at tt, while vdda was still 0.78 V. With the DAC's gate-line filter and the bridges at vddl's level this no longer appears (1.18 V at most in chip_cal at tt). The bridges still drive from t = 0, which a real logic block on vddl would not.
 
+Comparator preamp
+-----------------
+
+**Pair saturated at the chip's own common mode.** With the collector loads on vddl, the followers lifted the bases to 1.09 to 1.18 V while the collectors sat at 0.59 to 0.92 V, so the base-collector junctions were forward-biased by 0.27 to 0.54 V. The loads now sit on vdda, the followers lift the bases by one VSG only, and an rppd level shift with a mirrored sink brings the collectors down to the latch. cmp_offset prints the pair's base-collector voltage at the trip point, -0.04 V at ss_hot and -0.18 V at ff_cold in the CI run on commit ac02235.
+
+**Gate kick on the shift resistor.** With only the series rppd in front of it, the StrongARM kicked its gates by about 0.2 V at every clock edge, which would put an idle input near 1.45 V at ff_cold and took more than a clock period to recover. A 2.5 pF bypass across each shift resistor and 2.5 pF at each collector keep the kick near 50 mV under continuous firing.
+
+**Comparator lag from a hold capacitor.** A first fix of 1 pF from each latch input to ground held the kick but made the comparator lag the ramp by about 30 ns, a 1.2 mV offset at nominal that halved when the ramp was slowed. The bypass arrangement above removed most of the lag.
+
+**Tail current set by the finger count.** At the same W and L the tail gave 283, 305 and 351 uA with ng = 6, 4 and 2, and at ng = 4 the gain at ss_hot fell to about 8.1. The tail uses ng = 2, and the gain was checked at each corner.
+
+**Bench bias counted in the offset row.** The cmp_offset row judges the mean plus three sigma, so the lag and step bias of a single slow ramp (a mean near 1 mV) failed it at 3.46 mV. The bench now centres a triangle on each sample's own output offset and averages the rising and falling trips.
+
+**Pair and follower mismatch over budget.** With 96 units a side and 196 um2 followers the sigma was 0.73 to 0.83 mV and the row failed at 2.68 to 2.90 mV. With 192 units a side and 392 um2 followers the CI run on commit ac02235 gives 1.65 mV at three sigma of 20 samples at ss_hot.
+
 Trim DAC
 --------
 
