@@ -1,6 +1,4 @@
 Comparator offset in the receiver's own output stage
-.include $ROOT/circuits/postamp.spice
-.include $ROOT/circuits/outbuf.spice
 .param cm=1.02 x0=0 xa=14.5m tpk=392.5n tend=635n clkon=0
 
 * Supplies ramp in 100 ns, as in the chip

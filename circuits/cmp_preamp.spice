@@ -429,7 +429,7 @@ xwireon outn vss cparasitic c=10f
 * hold the latch inputs
 * Alone on the 14 kohm shift, the StrongARM's gates take a kick of about 0.2 V at each clock edge.
 * A bypass across each shift resistor ties the gate to its collector at speed, and the collector
-* capacitor absorbs the kick, which stays near 15 mV.
+* capacitor absorbs the kick.
 xbypassp outp cp cap_cmim w=41e-6 l=41e-6 ; 2.5 pF
 xbypassn outn cn cap_cmim w=41e-6 l=41e-6 ; 2.5 pF
 xcollp cp vss cap_cmim w=41e-6 l=41e-6 ; 2.5 pF

@@ -1,6 +1,6 @@
 * Cells of the device scan case
 .subckt stage in out vdd vss
-xmn mid in vss vss sg13_lv_nmos w=1u l=0.13u m=2
+xmn mid in vss vss sg13_lv_nmos w=1u l=0.13u
 + as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmp mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ; a comment with vss in it
 xinner mid out vss follower
