@@ -2,10 +2,11 @@
 
 BUILD_RTL := build/rtl
 SIM := build/signoff
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl setup test main
+.PHONY: all rtl layout layout-png setup test main
 
-all: rtl
+all: rtl layout
 
 # Compile the trim logic for d_cosim
 rtl: $(BUILD_RTL)/sar_cal.vvp
@@ -13,6 +14,14 @@ rtl: $(BUILD_RTL)/sar_cal.vvp
 $(BUILD_RTL)/sar_cal.vvp: rtl/sar_cal.sv
 	@mkdir -p $(BUILD_RTL)
 	iverilog -g2012 -Wall -DCOSIM -s sar_cal_cosim -o $@ $<
+
+# Draw the gain stage, every time, since the script reads the kit's cells
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/tia_core.py
+
+# Plot the gain stage layout
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/tia_core.gds doc/plots/tia_core_layout.png
 
 # Install the packages
 setup:
