@@ -97,12 +97,15 @@ make test    # pytest of the measurement scripts, then signoff run on each confi
 
 CI runs `bash .ci/run`, which calls `make test`.
 
+The gain stage tia_core is drawn by `make layout` into build/gds/tia_core.gds, and `make layout-png` plots it in doc/plots/tia_core_layout.png. `signoff run signoff/core.toml` checks the drawing (DRC, LVS, capacitance extraction) and holds its main loop's phase margin to the specification, and every bench of signoff/tia.toml simulates the extracted stage in place of its schematic.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block |
 | rtl/ | The trim logic, sar_cal.sv |
+| layout/ | The klayout.db script that draws the gain stage tia_core |
 | benches/ | ngspice testbenches |
 | measure/ | Post scripts that turn bench output into figures |
 | tests/ | pytest tests of the post scripts, with their inputs in tests/cases/ |
