@@ -12,13 +12,13 @@ xmn1 vpb vnb vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4
 xmp1 vpb vpb vdda vdda sg13_lv_pmos w=20u l=1u ng=4 ad=3p as=4.5p pd=22.4u ps=33.6u
 
 * Load gate
-* 155 uA into a one-tenth copy of Mp sets 1.55 mA in each load
-xmn2 vgd vnb vss vss sg13_lv_nmos w=15.5u l=1u ng=2 ad=2.3p as=4.6p pd=16.6u ps=33.2u
-xmp2 vgd vgd vdda vdda sg13_lv_pmos w=6u l=0.3u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u
+* 192 uA into a one-twelfth copy of Mp, same 5 um fingers, sets 2.3 mA in each load
+xmn2 vgd vnb vss vss sg13_lv_nmos w=19.2u l=1u ng=2 ad=2.9p as=5.8p pd=20.4u ps=40.8u
+xmp2 vgd vgd vdda vdda sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.8p as=3.6p pd=10.7u ps=21.4u
 * 10 kohm and 4 pF filter the diode noise below 4 MHz
 xrg vgd vgp vss rppd w=0.5u l=18.5u
 * Bypass ten times Cgs of both loads, placed at the core, so the gate holds still at GHz
-xcg vgp vdda cap_cmim w=52u l=52u
+xcg vgp vdda cap_cmim w=74u l=74u
 
 * Local rail
 * Drop of 60 to 70 mV with the comparator current, so switching edges stay under 1.32 V

@@ -11,10 +11,11 @@ xq1d out in vss vss npn13G2 Nx=2
 xrf fb out vss rppd w=1u l=6.6u
 * Rb about 9 kohm lifts out by VBE Rf / Rb for postamp tail headroom
 xrb in vss vss rppd w=0.5u l=16.6u
-* Wide PMOS keeps VSD 0.31 V in saturation at ss_cold, L=0.3u for gm ro near 10
-xmp out vgp sp sp sg13_lv_pmos w=60u l=0.3u ng=12 ad=10.8p as=12.6p pd=84u ps=98u
-* Rd fixes the load near 400 ohm, which sets the loop gain
-xrd out sp vss rppd w=2u l=2.9u
+* Wide PMOS for gm near 11 mS, so Ls(1 + gm R) puts the load's zero near the output pole
+* Bulk on vdda, so Mp and Mpr share one well and sp carries no well capacitance
+xmp out vgp sp vdda sg13_lv_pmos w=120u l=0.3u ng=24 ad=21.6p as=23.4p pd=168u ps=182u
+* Rd near 1.2 kohm with ro brings the output pole to about twice the closed-loop bandwidth
+xrd out sp vss rppd w=2u l=8.7u
 
 * Replica stage
 xq1ra outr inr vss vss npn13G2 Nx=2
@@ -23,8 +24,8 @@ xq1rc outr inr vss vss npn13G2 Nx=2
 xq1rd outr inr vss vss npn13G2 Nx=2
 xrfr fbr outr vss rppd w=1u l=6.6u
 xrbr inr vss vss rppd w=0.5u l=16.6u
-xmpr outr vgp spr spr sg13_lv_pmos w=60u l=0.3u ng=12 ad=10.8p as=12.6p pd=84u ps=98u
-xrdr outr spr vss rppd w=2u l=2.9u
+xmpr outr vgp spr vdda sg13_lv_pmos w=120u l=0.3u ng=24 ad=21.6p as=23.4p pd=168u ps=182u
+xrdr outr spr vss rppd w=2u l=8.7u
 * Dummy photodiode gives the replica loop the main loop's input pole
 xrpdr inr pdr vss rppd w=10u l=0.35u
 xcpdr pdr vss cap_cmim w=28.3u l=28.3u

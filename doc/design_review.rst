@@ -100,9 +100,9 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R15
      - Serious
      - tt: shorting the coil raised the bandwidth, the loop was single-pole
-     - Not fixed in this cut; the load and coil are resized with the corners
-     - open, in signoff/pending under resistive_load_record
-     - not run
+     - Mp widened to 120 um with its bulk on vdda (gm 11 mS at 2.45 mA), Rd raised to about 1.25 kohm, so the load of about 650 ohm brings the output pole near twice the closed-loop bandwidth and the coil of 2 nH acts as about 17 nH (m near 3). The sp node resonates at 5.3 GHz at tt
+     - ac and loop at every corner, 600 fF to 1.2 pF (signoff sim, schematic, nominal sample, on the commit that resized the load)
+     - bw_1p2 1.54 GHz at ss_hot; phase margin 60.1 deg and peaking 0.013 dB at ff_cold, 600 fF
    * - R16
      - Serious
      - each DAC group was one device with m, one mismatch draw
@@ -119,4 +119,4 @@ R1 is also open at start-up. In the comparator's own runs of chip_cal at ff_cold
 
 R12 is not closed. chip_eye at ss_hot did not finish within its 15 minutes in the CI run, nor in a run alone on an idle machine, against 2 min 40 s at tt. The eye rows stand in signoff/pending.
 
-R15 is not addressed in this cut. The coil still adds little, the stretch bandwidth at 1.2 pF is 0.92 GHz at ss_hot, and the record against a plain resistive load is on the pending list.
+R15's record against a plain resistive load of equal current and transimpedance is on the pending list.
