@@ -23,7 +23,7 @@ iprobe 0 iin dc 0 ac 0
 * Stage under test, replica loop closed
 xcore iin fb out1 sp inr inr outr spr vgp vdda 0 tia_core
 xcoil vdda sp ls_coil
-xrspr vdda spr 0 rppd w=40u l=0.27u
+xrspr vdda spr 0 rppd w=57u l=0.5u
 xwsp sp 0 cparasitic c=30f
 
 * Post-amplifier, reference and output stage as the load

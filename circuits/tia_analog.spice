@@ -12,7 +12,7 @@ xwclk clk_buf vss cparasitic c=20f
 xcore iin fb out1 sp inr fbr outr spr vgp vdda vss tia_core
 xcoil vdda sp ls_coil
 * Replica source resistor equals the coil loss, so both stages share one operating point
-xrspr vdda spr vss rppd w=40u l=0.27u
+xrspr vdda spr vss rppd w=57u l=0.5u
 xwsp sp vss cparasitic c=30f
 
 * Trim DAC on both inputs

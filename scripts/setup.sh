@@ -16,9 +16,9 @@ echo "setup: Python packages"
 python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Check the machine's own tools
-# ngspice 45, Icarus Verilog and signoff come with the machine image, not from a registry.
+# ngspice 45, Icarus Verilog, KLayout and signoff come with the machine image, not from a registry.
 status=0
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp klayout signoff; do
     if command -v "$tool" >/dev/null; then
         echo "setup: $tool at $(command -v "$tool")"
     else
