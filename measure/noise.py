@@ -99,9 +99,16 @@ def check_parts(parts, deck_name, required):
 
     # Require noise from every instance of each named cell
     for cell in required:
-        chosen = [instance.path for instance in instances if instance.cell == cell.lower()]
-        if not chosen:
+        every = [instance for instance in instances if instance.cell == cell.lower()]
+        if not every:
             raise MeasureError(f"the deck holds no instance of {cell}")
+
+        # Leave out shorted dummies, whose two ends are one node and carry no current
+        chosen = [instance.path for instance in every if len(set(instance.nodes[:2])) == 2]
+        if len(chosen) < len(every):
+            progress(f"noise: {len(every) - len(chosen)} {cell} instances with both ends on one node left out as dummies")
+        if not chosen:
+            raise MeasureError(f"every {cell} instance of the deck has both ends on one node")
         silent = [path for path in chosen if not any(value > 0 for value in groups.get(path, {}).values())]
         if silent:
             raise MeasureError(f"{len(silent)} of {len(chosen)} {cell} instances make no noise, first {silent[0]}")

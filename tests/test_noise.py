@@ -115,3 +115,15 @@ def test_script_fails_without_its_files(tmp_path):
     result = run_module("measure.noise", ["--file", "inoise.txt", "--parts", "parts.txt", "--deck", DECK], tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "cannot read" in result.stderr
+
+
+def test_shorted_dummies_are_left_out(tmp_path):
+    deck = os.path.join(CASES, "noise_deck_dummy.sp")
+    check_parts(read_parts(write_parts(tmp_path, parts_lines())), deck, ["rppd"])
+
+
+def test_silent_resistor_beside_dummies_fails(tmp_path):
+    deck = os.path.join(CASES, "noise_deck_dummy.sp")
+    parts = read_parts(write_parts(tmp_path, parts_lines(rf=0.0)))
+    with pytest.raises(MeasureError, match="1 of 2 rppd instances make no noise, first xdut.xrf"):
+        check_parts(parts, deck, ["rppd"])
