@@ -3,7 +3,7 @@
 BUILD_RTL := build/rtl
 SIM := build/signoff
 
-.PHONY: all rtl setup test main
+.PHONY: all rtl setup test main crossings record
 
 all: rtl
 
@@ -27,3 +27,12 @@ main: setup all
 	signoff sim signoff/tia.toml chip_eye --corner tt --samples 0
 	signoff sim signoff/tia.toml chip_cal --corner tt --samples 0
 	PYTHONPATH=. python3 scripts/plot_main.py --eye $(SIM)/tia.sim.chip_eye/spec/chip_eye/tt --cal $(SIM)/tia.sim.chip_cal/spec/chip_cal/tt --out doc/plots
+
+# Run the shortest benches at the corner crossings, outside CI
+JOBS ?= 2
+crossings: all
+	python3 scripts/crossings.py -j $(JOBS)
+
+# Compare the enhanced load with a plain resistive one
+record:
+	python3 scripts/load_record.py -j $(JOBS)
