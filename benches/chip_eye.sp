@@ -23,6 +23,12 @@ xlogic clk_buf rst_n_buf cmp d0 d1 d2 d3 d4 d5 cmp_en cal_done sar_cal_cosim
 xdut iin iin inr inr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
 rload outp outn 100
 
+* Factor with KLU
+* At 85 C the first Newton pass of the operating point goes wild, and Sparse orders the matrix there. Its threshold then
+* rejects the thermal pivots of the 384 self-heated preamp units and puts their shared nodes first, which gave 83k to
+* 162k fill-ins against 22k at tt, and a run of over 15 minutes at ss_hot. KLU orders by structure alone.
+.option klu
+
 .control
 save v(outp) v(outn) v(vdda) v(vddd) i(vdda) i(vddd)
 tran 2p 157.4n 0 5p

@@ -53,3 +53,5 @@ Benches
 **Unbounded search loops.** The ac and loop benches found the 100 MHz point and the -3 dB and unity crossings with while loops that had no bound, which would run until the bench's time limit if a crossing were missing. They now use measure statements, which fail the run when a crossing is missing.
 
 **Held latch state kicked below vss.** When one side of the SR latch fell at a decision, the keeper's gate-drain capacitance pulled the other, held-low side to -0.07 V, 1.3203 V from the keeper PMOS's gate to its source at ff_cold (chip_cal, ff_cold, nominal). Larger hold capacitors (55 fF) absorb the kick, and the worst device in the same run is then at 1.3012 V.
+
+**chip_eye at ss_hot spent its time factoring.** The run took over 15 minutes at ss_hot against under 3 at tt, with the same number of time points and Newton iterations. Almost all of the extra time went into factoring the matrix, with 82753 fill-ins against 22069 at tt (first 20 ns run alone on one thread). At 85 C the operating point's first Newton pass goes wild, and Sparse orders the matrix at that point. Its pivot threshold then rejects the thermal nodes of the 384 self-heated preamp units and eliminates their shared nodes first. The count changed from 5k to 500k with small changes such as the held state of the decision latch, and fell to 6k with the preamp's self-heating turned off or with a looser threshold. The bench now factors with KLU, which orders by the matrix's structure, and chip_eye at ss_hot finishes in 3 min 11 s.
