@@ -24,9 +24,9 @@ xdut iin iin inr inr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 
 rload outp outn 100
 
 * Factor with KLU
-* At 85 C the first Newton pass of the operating point goes wild, and Sparse orders the matrix there. Its threshold then
-* rejects the thermal pivots of the 384 self-heated preamp units and puts their shared nodes first, which gave 83k to
-* 162k fill-ins against 22k at tt, and a run of over 15 minutes at ss_hot. KLU orders by structure alone.
+* At 85 C Sparse orders the matrix during a wild first Newton pass of the operating point, and its pivot threshold
+* then leaves 83k to 162k fill-ins around the 384 self-heated preamp units, against 22k at tt. The run at ss_hot took
+* over 15 minutes. KLU orders by the matrix's structure alone.
 .option klu
 
 .control

@@ -21,9 +21,11 @@ xrg vgd vgp vss rppd w=0.5u l=18.5u
 xcg vgp vdda cap_cmim w=52u l=52u
 
 * Local rail
-* Drop of 60 to 70 mV with the comparator current, so switching edges stay under 1.32 V
+* Drop of 60 to 70 mV, so switching edges stay under 1.32 V
 xrl vddd vddl vss rppd w=8u l=4.3u
-xmn3 vddl vnb vss vss sg13_lv_nmos w=20u l=1u ng=4 ad=3p as=4.5p pd=22.4u ps=33.6u
+* The shunt carries 400 uA alone, since the comparator preamp no longer draws from vddl.
+* At 200 uA the drop was 33 mV at ff_cold, and the latch and clock gate edges reached 1.34 V.
+xmn3 vddl vnb vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=6p as=7.5p pd=44.8u ps=56u
 * 24 pF holds the rail through latch and driver edges
 xcl1 vddl vss cap_cmim w=63u l=63u
 xcl2 vddl vss cap_cmim w=63u l=63u

@@ -19,6 +19,8 @@ Clock and logic interface
 
 **vddl too close to vddd.** The rail dropped only 45 to 52 mV below vddd, short of the 60 to 80 mV that the switching edges need. The rail's rppd was lengthened, and the drop is now 66 to 73 mV over the four corners (operating point, DAC at mid-code).
 
+**vddl drop lost with the preamp's current.** The redesigned preamp draws nothing from vddl, so the rail carried only its 200 uA shunt and sat 33 mV below vddd at ff_cold instead of 66 to 73 mV. Every latch firing lifted both StrongARM outputs about 55 mV above the rail, to 1.3389 V on the cross-coupled NMOS in chip_cal at ff_cold (nominal), and the clock gate's ckd reached 1.3283 V. The shunt now carries 400 uA, which restores the drop that the edges were sized for (65 mV at ff_cold, 74 mV at ss_cold in chip_cal), and the worst MOS over the five ff_cold samples of chip_cal is then the same NMOS at 1.3065 V. The kick itself comes from the precharge devices' channel charge and from the input pair, which draws its channel charge from the inner nodes as the tail turns on. Minimum-width precharge devices and 40 fF on the inner nodes halved it in a bench of the latch and clock gate alone, but then the outputs no longer recovered within a 5 ns precharge under continuous firing, so the latch is unchanged.
+
 **The logic's bridges drove before the supplies ramped.** With the bridges driving their high level from t = 0, a DAC unit sink saw 1.86 V from drain to source at 52 ns in chip_cal at tt, while vdda was still 0.78 V. With the DAC's gate-line filter and the bridges at vddl's level this no longer appears (1.18 V at most in chip_cal at tt). The bridges still drive from t = 0, which a real logic block on vddl would not.
 
 Comparator preamp
@@ -54,4 +56,4 @@ Benches
 
 **Held latch state kicked below vss.** When one side of the SR latch fell at a decision, the keeper's gate-drain capacitance pulled the other, held-low side to -0.07 V, 1.3203 V from the keeper PMOS's gate to its source at ff_cold (chip_cal, ff_cold, nominal). Larger hold capacitors (55 fF) absorb the kick, and the worst device in the same run is then at 1.3012 V.
 
-**chip_eye at ss_hot spent its time factoring.** The run took over 15 minutes at ss_hot against under 3 at tt, with the same number of time points and Newton iterations. Almost all of the extra time went into factoring the matrix, with 82753 fill-ins against 22069 at tt (first 20 ns run alone on one thread). At 85 C the operating point's first Newton pass goes wild, and Sparse orders the matrix at that point. Its pivot threshold then rejects the thermal nodes of the 384 self-heated preamp units and eliminates their shared nodes first. The count changed from 5k to 500k with small changes such as the held state of the decision latch, and fell to 6k with the preamp's self-heating turned off or with a looser threshold. The bench now factors with KLU, which orders by the matrix's structure, and chip_eye at ss_hot finishes in 3 min 11 s.
+**chip_eye at ss_hot spent its time factoring.** The run took over 15 minutes at ss_hot against under 3 at tt, with the same number of time points and Newton iterations. Almost all of the extra time went into factoring the matrix, with 82753 fill-ins against 22069 at tt (first 20 ns run alone on one thread). At 85 C the operating point's first Newton pass goes wild, and Sparse orders the matrix during it. The count then swung from 5k to 500k with small changes such as the held state of the decision latch. It stayed near 6k to 20k with the preamp's self-heating turned off or with a looser pivot threshold, so the threshold appears to reject pivots of the 384 self-heated preamp units and eliminate their shared nodes early. The bench now factors with KLU, which orders by the matrix's structure, and chip_eye at ss_hot finishes in 3 min 11 s.
