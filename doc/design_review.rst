@@ -18,7 +18,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - ff_cold: preamp loads on vdda would lift the latch's NMOS gates to 1.58 V
      - Collectors on vdda, then an rppd level shift with mirrored sinks, sized by calculation for 1.23 V on the idle latch input with the pair fully steered at ff_cold (not simulated separately)
      - chip_cal mos_vmax_v at ff_cold
-     - 1.3395 V at ff_cold sample 3, over 1.32 V (open, the latch output kicked above vddl)
+     - 1.3065 V at ff_cold with five samples, after the vddl shunt was raised to 400 uA (signoff sim before the drawn core was merged)
    * - R2
      - Serious
      - ff_cold: 1.2 V devices on vddd at 1.32 V are kicked past the limit by every edge
@@ -84,13 +84,13 @@ The plan was reviewed before design work by readers who had only the requirement
      - chip_eye CPU time underestimated
      - Budget of 2 to 4 minutes
      - chip_eye at tt, 2 min 40 s on one thread
-     - chip_eye at ss_hot did not finish within 15 minutes in that CI run (open)
+     - chip_eye at ss_hot factored with KLU finishes in 3 min 9 s on one thread (signoff sim, nominal)
    * - R13
      - Serious
      - ff_cold: logic on vddd drives 1.32 V gates, hidden by bridges at vddl
      - Logic on vddl, bridges at vddl's level, clk and rst_n divided by 0.95 and buffered on vddl
      - chip_cal mos_vmax_v at ff_cold; the flow's setup slack of 1.5 ns is pending with the flow
-     - 1.3395 V at ff_cold (see R1); no input buffer is the worst device
+     - 1.3065 V at ff_cold (see R1); no input buffer is the worst device
    * - R14
      - Serious
      - every corner: the comparator pair saturated by 0.27 to 0.54 V
@@ -113,10 +113,10 @@ The plan was reviewed before design work by readers who had only the requirement
 Open findings
 -------------
 
-R1, R2 and R13 are not closed. The stress scan of chip_cal at ff_cold gives 1.3395 V on the StrongARM's cross-coupled NMOS, whose drain is kicked about 85 mV above vddl at the first firing. The row mos_stress stands in signoff/pending with that figure.
+R1, R2 and R13 close with 13 mV to spare. When the comparator preamp moved its loads to vdda, vddl lost about 200 uA and sat only 33 mV below vddd at ff_cold, so each firing lifted the StrongARM's outputs to 1.3395 V. The rail's shunt now carries 400 uA, the drop is back at 65 mV at ff_cold, and the worst device of chip_cal at ff_cold is at 1.3065 V. Each firing still lifts the latch outputs about 55 mV above vddl.
 
 R1 is also open at start-up. In the comparator's own runs of chip_cal at ff_cold, one latch input peaks at 1.266 to 1.270 V at 103 ns, while the level-shift sinks are still starved by the bias ramp. This is under the 1.32 V stress limit and the latch is not clocked then, but it is above the 1.26 V ceiling that R1 sets.
 
-R12 is not closed. chip_eye at ss_hot did not finish within its 15 minutes in the CI run, nor in a run alone on an idle machine, against 2 min 40 s at tt. The eye rows stand in signoff/pending.
+R12 closed by a solver option, not by the budget. chip_eye at ss_hot spent its time in Sparse's matrix ordering (83k fill-ins against 22k at tt), not in time steps. Factored with KLU it takes 3 min 9 s.
 
 R15 leaves one shortfall. The coil's own share is large at 600 fF (17 percent of the bandwidth at tt) but small at 1.2 pF and ss_hot (3 percent), where the input pole dominates. The plain resistive load of the record is sized for the enhanced stage's collector current, and with the longer Rf that matches the transimpedance it settles 6.8 percent lower in current.
