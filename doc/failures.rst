@@ -10,6 +10,8 @@ Gain stage
 
 **A 3 nH coil resonated too low.** With Ls at 3 nH the bandwidth was higher still, but the sp node, which carries the PMOS's Cgs and source junction, about 0.5 pF, resonated at 4.1 GHz, under the 5 GHz that the plan keeps. The coil is 2 nH, and the resonance is at 5.3 GHz at tt.
 
+**Resistors shorter than the kit allows.** The dummy photodiode's rppd (l=0.35u) and the replica's source resistor (l=0.2u, later 0.27u) were under the kit's least rppd length of 0.5 um. The PCell quietly draws 0.5 um, so the layout would not have matched the schematic. Both now use l=0.5u with widths that keep their resistance (15.7 ohm and 3.5 ohm at tt).
+
 Comparator latch
 ----------------
 
@@ -64,3 +66,5 @@ Benches
 **Held latch state kicked below vss.** When one side of the SR latch fell at a decision, the keeper's gate-drain capacitance pulled the other, held-low side to -0.07 V, 1.3203 V from the keeper PMOS's gate to its source at ff_cold (chip_cal, ff_cold, nominal). Larger hold capacitors (55 fF) absorb the kick, and the worst device in the same run is then at 1.3012 V.
 
 **chip_eye at ss_hot spent its time factoring.** The run took over 15 minutes at ss_hot against under 3 at tt, with the same number of time points and Newton iterations. Almost all of the extra time went into factoring the matrix, with 82753 fill-ins against 22069 at tt (first 20 ns run alone on one thread). At 85 C the operating point's first Newton pass goes wild, and Sparse orders the matrix during it. The count then swung from 5k to 500k with small changes such as the held state of the decision latch. It stayed near 6k to 20k with the preamp's self-heating turned off or with a looser pivot threshold, so the threshold appears to reject pivots of the 384 self-heated preamp units and eliminate their shared nodes early. The bench now factors with KLU, which orders by the matrix's structure, and chip_eye at ss_hot finishes in 3 min 11 s.
+
+**Shorted dummies failed the noise check.** The noise bench's post script requires every rppd instance to make noise, so that a resistor model without noise cannot pass unseen. The drawn core's dummy segments have both ends on one net and carry no current, and every extracted noise run failed. The check now leaves out instances whose two ends are one node, and it says how many it left out.
