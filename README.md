@@ -2,7 +2,7 @@
 
 saccade-rx is a 2.5 Gb/s optical-receiver transimpedance front end, built as IP on IHP SG13G2 (ihp-sg13g2). It turns the photocurrent of an external photodiode of 600 fF to 1.2 pF into a differential voltage on a 100 ohm load, and trims its own output offset at power-up.
 
-The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its load is an sg13_lv PMOS current source with a small coil in its source, which the PMOS presents as ro in series with Ls(1 + gm ro), so a coil of 1.5 nH acts as a much larger one (inductance-enhanced active shunt peaking, after Oh and Lee, "An Inductance Enhancement Technique and Its Application to a Shunt-Peaked 2.5 Gb/s Transimpedance Amplifier Design", section III). A replica of the stage, low-passed near 10 MHz, is the reference that makes the signal differential. A post-amplifier and emitter followers drive the load. At power-up a successive-approximation loop in SystemVerilog steps a 6-bit current DAC between the inputs of the two stages until a comparator across the outputs reads no offset.
+The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its load is an sg13_lv PMOS current source with a small coil in its source and an rppd Rd across it. The PMOS presents the coil as Ls(1 + gm R) in series with R, the parallel of Rd and its own ro, so a coil of 2 nH acts as one of about 17 nH (inductance-enhanced active shunt peaking, after Oh and Lee, "An Inductance Enhancement Technique and Its Application to a Shunt-Peaked 2.5 Gb/s Transimpedance Amplifier Design", section III). A replica of the stage, low-passed near 10 MHz, is the reference that makes the signal differential. A post-amplifier and emitter followers drive the load. At power-up a successive-approximation loop in SystemVerilog steps a 6-bit current DAC between the inputs of the two stages until a comparator across the outputs reads no offset.
 
 ## Block diagram
 
@@ -84,7 +84,7 @@ The eye and the trim at tt (tt_sample_1 for the trim) from the same CI run, plot
 
 You need the `signoff` command, the project's sign-off tool, on your PATH. It runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, which the test command prints.
 
-The machine must also provide ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the ihp-sg13g2 PDK under `$PDK_ROOT`. The set-up step installs the Debian and Python packages (numpy, scipy, scikit-rf, pytest, matplotlib) that the scripts use.
+The machine must also provide ngspice 45 with XSPICE and d_cosim, Icarus Verilog, KLayout with its Python module, and the ihp-sg13g2 PDK under `$PDK_ROOT`. The set-up step installs the Debian and Python packages (numpy, scipy, scikit-rf, pytest, matplotlib) that the scripts use.
 
 ## Use
 
@@ -99,6 +99,16 @@ CI runs `bash .ci/run`, which calls `make test`.
 
 The gain stage tia_core is drawn by `make layout` into build/gds/tia_core.gds, and `make layout-png` plots it in doc/plots/tia_core_layout.png. `signoff run signoff/core.toml` checks the drawing (DRC, LVS, capacitance extraction) and holds its main loop's phase margin to the specification, and every bench of signoff/tia.toml simulates the extracted stage in place of its schematic.
 
+![Gain stage layout](doc/plots/tia_core_layout.png)
+
+Two records are too long for CI and are kept as make targets whose pages are committed:
+
+```
+make crossings   # the shortest benches at the corner crossings, into doc/crossings.rst
+make record      # the gain stage against a plain resistive load, into doc/load_record.rst
+```
+
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -110,4 +120,5 @@ The gain stage tia_core is drawn by `make layout` into build/gds/tia_core.gds, a
 | measure/ | Post scripts that turn bench output into figures |
 | tests/ | pytest tests of the post scripts, with their inputs in tests/cases/ |
 | signoff/ | Sign-off configurations, the specification's limits and the pending list |
-| doc/ | Design review, failure log and plots |
+| doc/ | Design review, failure log, records and plots |
+| scripts/ | Set-up, check, plot and record scripts |
