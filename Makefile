@@ -40,6 +40,7 @@ main: setup all
 # Run the shortest benches at the corner crossings, outside CI
 JOBS ?= 2
 crossings: all
+	signoff extract signoff/tia.toml tia_core
 	python3 scripts/crossings.py -j $(JOBS)
 
 # Compare the enhanced load with a plain resistive one

@@ -188,7 +188,7 @@ class Record:
         self.out = out
         self.jobs = jobs
         self.typical = config.corners["tt"]
-        self.files = config.cell_files()
+        self.files = config.cell_files(drawn=False)
         self.top_path = config.root / "circuits" / "tia_analog.spice"
         self.steps = 0
 
@@ -355,7 +355,7 @@ def write_page(path, config, sizing, results, started):
         f"{datetime.date.today().isoformat()}, in {(time.time() - started) / 60:.0f} minutes.",
         "It compares the gain stage's enhanced load (the PMOS with the coil in its source and Rd across it) with a plain "
         "rppd load sized for the same collector current and matched in low-frequency transimpedance, and with the "
-        "enhanced load whose coil is shorted. Every run uses the kit's corner libraries and the leaf cells of the sign-off configuration, with copies "
+        "enhanced load whose coil is shorted. Every run uses the kit's corner libraries and the leaf cells of the sign-off configuration, the gain stage as its schematic, with copies "
         "of tia_core and tia_analog in the run folder where a load differs. The files in circuits are not changed.",
         "",
         "Sizing at tt",

@@ -74,6 +74,9 @@ def parameter_lines(corner, params=()):
     return lines
 
 
+EXTRACTED = "build/extracted/{cell}.spice"
+
+
 class Config:
     """The project's sign-off configuration with its included files."""
 
@@ -103,10 +106,19 @@ class Config:
             else:
                 self.data[key] = value
 
-    def cell_files(self):
+    def cell_files(self, drawn=True, given=()):
         library = self.data.get("library", {})
         pattern = library.get("schematic", "circuits/{cell}.spice")
-        return {cell: self.root / pattern.format(cell=cell) for cell in library.get("cells", [])}
+        files = {cell: self.root / pattern.format(cell=cell) for cell in library.get("cells", [])}
+
+        # Take a drawn cell from its extraction, as the sign-off command does
+        for entry in self.data.get("cell", []):
+            if drawn and entry.get("layout") and entry.get("name") in files and entry["name"] not in given:
+                extracted = self.root / EXTRACTED.format(cell=entry["name"])
+                if not extracted.is_file():
+                    raise RunError(f"{extracted} is missing: run 'signoff extract {self.path.relative_to(self.root)} {entry['name']}'")
+                files[entry["name"]] = extracted
+        return files
 
 
 def spice_init(folder, pdk_root=None):
@@ -291,7 +303,7 @@ def run_bench(config, bench, corner, folder, params=(), cells=None, replace=None
         body = with_control(body, extra, control) if extra or control is not None else body
     except RunError as error:
         return Result({}, [str(error)], 0.0, Path(folder).resolve())
-    files = dict(config.cell_files(), **(cells or {}))
+    files = dict(config.cell_files(given=tuple(cells or ())), **(cells or {}))
     return run_deck(folder, f"{bench} at {corner.name}", corner, config.options, list(files.values()), body, params,
                     float(entry.get("minutes", 30)), entry.get("may_fail", []), entry.get("post") if post else None,
                     config.root)
