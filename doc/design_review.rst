@@ -102,7 +102,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - tt: shorting the coil raised the bandwidth, the loop was single-pole
      - Mp widened to 120 um with its bulk on vdda (gm 11 mS at 2.45 mA), Rd raised to about 1.25 kohm, so the load of about 650 ohm brings the output pole near twice the closed-loop bandwidth and the coil of 2 nH acts as about 17 nH (m near 3). The sp node resonates at 5.3 GHz at tt
      - ac and loop at every corner, 600 fF to 1.2 pF (signoff sim, schematic, nominal sample, on the commit that resized the load)
-     - bw_1p2 1.54 GHz at ss_hot; phase margin 60.1 deg and peaking 0.013 dB at ff_cold, 600 fF. The resistive-load record (make record, schematic, on commit 4c3ba0f) gives 3.44 GHz with the enhanced load at tt and 600 fF, 2.93 GHz with the coil shorted and 1.19 GHz with a plain load of equal transimpedance; at ss_hot and 1.2 pF 1.54, 1.49 and 0.55 GHz
+     - bw_1p2 1.54 GHz at ss_hot; phase margin 60.1 deg and peaking 0.013 dB at ff_cold, 600 fF. The resistive-load record (make record, schematic, on commit b1557d3) gives 3.44 GHz with the enhanced load at tt and 600 fF, 2.93 GHz with the coil shorted and 1.20 GHz with a plain load of equal transimpedance; at ss_hot and 1.2 pF 1.54, 1.49 and 0.55 GHz
    * - R16
      - Serious
      - each DAC group was one device with m, one mismatch draw
