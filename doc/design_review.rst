@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and again after the first cut was simulated. The table keeps each finding with its failing case, its severity, the fix, and the run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from the schematic in the CI run of `bash .ci/run` on commit ac02235 (2026-12-22), with five fixed-seed mismatch samples at each corner for chip_cal.
+The plan was reviewed before design work by readers who had only the requirements and the plan, and again after the first cut was simulated. The table keeps each finding with its failing case, its severity, the fix, and the run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from the CI run of `bash .ci/run` on commit c68d886 (2026-12-23), with the drawn gain stage simulated from its extraction and every other block from its schematic, and with five fixed-seed mismatch samples at each corner for chip_cal.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was reviewed before design work by readers who had only the requirement
      - ff_cold: preamp loads on vdda would lift the latch's NMOS gates to 1.58 V
      - Collectors on vdda, then an rppd level shift with mirrored sinks, sized by calculation for 1.23 V on the idle latch input with the pair fully steered at ff_cold (not simulated separately)
      - chip_cal mos_vmax_v at ff_cold
-     - 1.3065 V at ff_cold with five samples, after the vddl shunt was raised to 400 uA (signoff sim before the drawn core was merged)
+     - 1.3068 V at ff_cold sample 1, after the vddl shunt was raised to 400 uA
    * - R2
      - Serious
      - ff_cold: 1.2 V devices on vddd at 1.32 V are kicked past the limit by every edge
      - Every 1.2 V device on vddl, 66 to 73 mV below vddd
      - chip_cal mos_vmax_v at ff_cold
-     - as R1; 1.2078 V at tt, 1.1424 V at ss_hot, 1.1858 V at ss_cold
+     - as R1; 1.2055 V at tt, 1.1454 V at ss_hot, 1.1890 V at ss_cold
    * - R3
      - Serious
      - ff_cold ramp: a comparator follower reaches 1.37 V source to drain
@@ -36,31 +36,31 @@ The plan was reviewed before design work by readers who had only the requirement
      - ss_hot: postamp base current through an 8 kohm low-pass uses up the DAC range
      - ref_lpf of 900 ohm and 16.4 pF, four units a side, range from mean plus five sigma
      - chip_cal code and offset_pretrim_mv at ss_hot
-     - codes 23 to 29 at ss_hot, offset before trim 6.4 to 12.7 mV at ss_hot
+     - codes 24 to 31 at ss_hot, offset before trim 6.8 to 11.3 mV at ss_hot
    * - R5
      - Serious
      - tt and ff_cold: loop gain set by the PMOS ro, coil takes the phase margin
-     - Rd across the PMOS, coil of 1.5 nH
+     - Rd across the PMOS, coil of 1.5 nH, resized under R15
      - loop pm_deg and loop_gain, ac peaking_db at ff_cold
-     - 84.1 deg at ff_cold and 600 fF, loop gain 19.7, peaking 0.0075 dB
+     - 59.7 deg at ff_cold and 600 fF, loop gain 39.2, peaking 0.095 dB (after R15)
    * - R6
      - Serious
      - every corner: the replica loop has no input capacitance, 19 to 25 degrees
      - Dummy photodiode of 1.2 pF through 10 ohm on inr
      - loop pm_replica_deg
-     - 94.7 deg at ff_cold, 97.5 deg at ss_hot
+     - 82.4 deg at ff_cold, 88.5 deg at ss_hot
    * - R7
      - Serious
      - ss_hot: 16 units a side give 3.3 mV of comparator offset at three sigma
      - 192 units a side, followers of 392 um2
      - cmp_offset offset_mv, 3 sigma of 20 samples at ss_hot
-     - 1.65 mV at 3 sigma of 20 samples at ss_hot
+     - 1.67 mV at 3 sigma of 20 samples at ss_hot
    * - R8
      - Minor
      - noise table left out the bond, output stage and coil
      - Budget corrected to 5.6 pA/rtHz
      - noise in_pa, rppd noise checked in every run
-     - 5.51 pA/rtHz at ss_hot and 600 fF
+     - 5.50 pA/rtHz at ss_hot and 600 fF
    * - R9
      - Minor
      - ss_cold: postamp tail below 0.2 V
@@ -90,7 +90,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - ff_cold: logic on vddd drives 1.32 V gates, hidden by bridges at vddl
      - Logic on vddl, bridges at vddl's level, clk and rst_n divided by 0.95 and buffered on vddl
      - chip_cal mos_vmax_v at ff_cold; the flow's setup slack of 1.5 ns is pending with the flow
-     - 1.3065 V at ff_cold (see R1); no input buffer is the worst device
+     - 1.3068 V at ff_cold (see R1); no input buffer is the worst device
    * - R14
      - Serious
      - every corner: the comparator pair saturated by 0.27 to 0.54 V
@@ -101,19 +101,19 @@ The plan was reviewed before design work by readers who had only the requirement
      - Serious
      - tt: shorting the coil raised the bandwidth, the loop was single-pole
      - Mp widened to 120 um with its bulk on vdda (gm 11 mS at 2.45 mA), Rd raised to about 1.25 kohm, so the load of about 650 ohm brings the output pole near twice the closed-loop bandwidth and the coil of 2 nH acts as about 17 nH (m near 3). The sp node resonates at 5.3 GHz at tt
-     - ac and loop at every corner, 600 fF to 1.2 pF (signoff sim, schematic, nominal sample, on the commit that resized the load)
-     - bw_1p2 1.54 GHz at ss_hot; phase margin 60.1 deg and peaking 0.013 dB at ff_cold, 600 fF. The resistive-load record (make record, schematic, on commit b1557d3) gives 3.44 GHz with the enhanced load at tt and 600 fF, 2.93 GHz with the coil shorted and 1.20 GHz with a plain load of equal transimpedance; at ss_hot and 1.2 pF 1.54, 1.49 and 0.55 GHz
+     - ac and loop at every corner, 600 fF to 1.2 pF; the resistive-load record
+     - bw_1p2 1.41 GHz at worst (ss_cold), phase margin 59.7 deg and peaking 0.095 dB at worst (ff_cold, 600 fF). The resistive-load record (make record, schematic, on commit b1557d3) gives 3.44 GHz with the enhanced load at tt and 600 fF, 2.93 GHz with the coil shorted and 1.20 GHz with a plain load of equal transimpedance; at ss_hot and 1.2 pF 1.54, 1.49 and 0.55 GHz
    * - R16
      - Serious
      - each DAC group was one device with m, one mismatch draw
      - Every unit its own instance
      - chip_cal with five mismatch samples at every corner
-     - final offset 1.86 mV at most, codes 23 to 30 over 20 samples
+     - final offset 2.65 mV at most, codes 24 to 34 over 20 samples
 
 Open findings
 -------------
 
-R1, R2 and R13 close with 13 mV to spare. When the comparator preamp moved its loads to vdda, vddl lost about 200 uA and sat only 33 mV below vddd at ff_cold, so each firing lifted the StrongARM's outputs to 1.3395 V. The rail's shunt now carries 400 uA, the drop is back at 65 mV at ff_cold, and the worst device of chip_cal at ff_cold is at 1.3065 V. Each firing still lifts the latch outputs about 55 mV above vddl.
+R1, R2 and R13 close with 13 mV to spare. When the comparator preamp moved its loads to vdda, vddl lost about 200 uA and sat only 33 mV below vddd at ff_cold, so each firing lifted the StrongARM's outputs to 1.3395 V. The rail's shunt now carries 400 uA, the drop is back at 65 mV at ff_cold, and the worst device of chip_cal at ff_cold is at 1.3068 V. Each firing still lifts the latch outputs about 55 mV above vddl.
 
 R1 is also open at start-up. In chip_cal at ff_cold after the vddl change (samples 2, 3 and 5 read from their waveforms), one latch input peaks at 1.266 to 1.269 V near 103 ns, while the level-shift sinks are still starved by the bias ramp. This is under the 1.32 V stress limit and the latch is not clocked then, but it is above the 1.26 V ceiling that R1 sets. After 150 ns neither input exceeds 1.092 V.
 

@@ -38,28 +38,28 @@ The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its l
 
 ## Results
 
-The figures below are from the schematic, with estimated wire loads, in the CI run of `bash .ci/run` on commit ac02235 (2026-12-22), copied from signoff's spec table. Rows are held at tt, ss_hot, ss_cold and ff_cold, and the calibration rows with five fixed-seed mismatch samples at each corner. "Worst" is the worst value over the corners and samples, taken where it says. The eye rows were not measured in that run, because chip_eye at ss_hot did not finish within the bench's time limit; the same run's chip_eye gave 1.45, 1.67 and 1.45 kOhm, eyes of 27.6, 30.5 and 27.8 mV and 0.97, 0.94 and 0.98 UI at tt, ss_cold and ff_cold. Every unmet or unmeasured row is listed in `signoff/pending`, and the verdict is not SIGNOFF PASS.
+The figures below are from the CI run of `bash .ci/run` on commit c68d886 (2026-12-23), copied from signoff's spec tables. Every bench simulates the drawn gain stage tia_core from its extraction (capacitance only) and every other block from its schematic with estimated wire loads. signoff's own table labels these rows "on the schematic" even where the drawn core is extracted, and its run notes name the blocks that stay schematic. Rows are held at tt, ss_hot, ss_cold and ff_cold, and the calibration rows with five fixed-seed mismatch samples at each corner. "Worst" is the worst value over the corners and samples, taken where it says. Every row that has no value yet is listed in `signoff/pending`, and the verdict is SIGNOFF OPEN, not SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential transimpedance at 100 MHz, 600 fF | at least 60 | 62.958 | dBOhm | ss_hot cpd=6e-13 | 62.958 | 65.475 | met on the schematic |
-| -3 dB bandwidth, 600 fF | at least 1.4 | 1.5752 | GHz | ss_hot cpd=6e-13 | 1.5752 | 2.5016 | met on the schematic |
-| -3 dB bandwidth, 1.2 pF (stretch) | at least 1 | 0.92468 | GHz | ss_hot cpd=1.2e-12 | 0.92468 | 1.5051 | missed on the schematic (stretch) |
-| Transimpedance peaking above its 100 MHz value, 600 fF to 1.2 pF | at most 1.5 | 0.0075332 | dB | ff_cold cpd=6e-13 | 1.0453e-05 | 0.0075332 | met on the schematic |
-| Phase margin of the shunt-feedback loop, 600 fF to 1.2 pF | at least 45 | 84.123 | deg | ff_cold cpd=6e-13 | 84.123 | 90.6 | met on the schematic |
-| Phase margin of the replica stage's shunt-feedback loop | at least 45 | 94.722 | deg | ff_cold | 94.722 | 97.474 | met on the schematic |
-| Input-referred noise current, rms over 10 MHz to 1.4 GHz, 600 fF (estimated from .noise) | at most 7 | 5.5085 | pA/rtHz | ss_hot cpd=6e-13 | 4.6382 | 5.5085 | met on the schematic |
-| Output return loss up to 1.4 GHz (stretch) | at least 10 | 10.189 | dB | ss_hot | 10.189 | 12.673 | met on the schematic (stretch) |
-| Transimpedance of the whole circuit in transient, typical | at least 1 | 1.4499 | kOhm | tt | 1.4499 | 1.4499 | met on the schematic |
-| Transimpedance of the whole circuit in transient | at least 1 |  | kOhm |  |  |  | not measured |
-| PRBS7 eye, vertical opening, differential | at least 12 |  | mV |  |  |  | not measured |
-| PRBS7 eye, horizontal opening | at least 0.6 |  | UI |  |  |  | not measured |
-| Supply power, both supplies | at most 30 | 18.985 | mW | tt | 18.985 | 18.985 | met on the schematic |
-| Differential output offset after calibration (magnitude) | at most 5 | 1.8605 | mV | ss_cold sample 3 | 0.025259 | 1.8605 | met on the schematic |
-| Calibration time from reset release to the done flag | at most 1 | 0.75293 | us | ss_cold sample 2 | 0.75271 | 0.75293 | met on the schematic |
-| Differential output offset before trim (magnitude, printed only) | no limit | 11.699 | mV | tt sample 1 | 3.218 | 15.33 | measured on the schematic (stretch) |
-| Largest voltage across any two terminals of any MOS device | at most 1.32 | 1.3395 | V | ff_cold sample 3 | 1.1387 | 1.3395 | missed on the schematic |
-| Largest collector-emitter voltage of any npn13G2 | at most 1.5 | 1.3663 | V | ff_cold sample 1 | 1.2308 | 1.3663 | met on the schematic |
+| Differential transimpedance at 100 MHz, 600 fF | at least 60 | 63.664 | dBOhm | ss_hot cpd=6e-13 | 63.664 | 66.112 | met on the schematic |
+| -3 dB bandwidth, 600 fF | at least 1.4 | 2.2472 | GHz | ss_hot cpd=6e-13 | 2.2472 | 3.6986 | met on the schematic |
+| -3 dB bandwidth, 1.2 pF (stretch) | at least 1 | 1.4128 | GHz | ss_cold cpd=1.2e-12 | 1.4128 | 2.5057 | met on the schematic (stretch) |
+| Transimpedance peaking above its 100 MHz value, 600 fF to 1.2 pF | at most 1.5 | 0.094769 | dB | ff_cold cpd=6e-13 | 0.0033231 | 0.094769 | met on the schematic |
+| Phase margin of the shunt-feedback loop, 600 fF to 1.2 pF | at least 45 | 59.687 | deg | ff_cold cpd=6e-13 | 59.687 | 78.082 | met on the schematic |
+| Phase margin of the replica stage's shunt-feedback loop | at least 45 | 82.448 | deg | ff_cold | 82.448 | 89.091 | met on the schematic |
+| Input-referred noise current, rms over 10 MHz to 1.4 GHz, 600 fF (estimated from .noise) | at most 7 | 5.5014 | pA/rtHz | ss_hot cpd=6e-13 | 4.5911 | 5.5014 | met on the schematic |
+| Output return loss up to 1.4 GHz (stretch) | at least 10 | 10.19 | dB | ss_hot | 10.19 | 12.677 | met on the schematic (stretch) |
+| Transimpedance of the whole circuit in transient, typical | at least 1 | 1.5587 | kOhm | tt | 1.5587 | 1.5587 | met on the schematic |
+| Transimpedance of the whole circuit in transient | at least 1 | 1.4144 | kOhm | ss_hot | 1.4144 | 1.7889 | met on the schematic |
+| PRBS7 eye, vertical opening, differential | at least 12 | 27.5 | mV | ss_hot | 27.5 | 34.6 | met on the schematic |
+| PRBS7 eye, horizontal opening | at least 0.6 | 0.95451 | UI | ss_cold | 0.95451 | 0.97714 | met on the schematic |
+| Supply power, both supplies | at most 30 | 19.881 | mW | tt | 19.881 | 19.881 | met on the schematic |
+| Differential output offset after calibration (magnitude) | at most 5 | 2.6508 | mV | ss_cold sample 5 | 0.054461 | 2.6508 | met on the schematic |
+| Calibration time from reset release to the done flag | at most 1 | 0.75294 | us | ss_cold sample 2 | 0.75272 | 0.75294 | met on the schematic |
+| Differential output offset before trim (magnitude, printed only) | no limit | 9.8625 | mV | tt sample 1 | 3.7799 | 15.267 | measured on the schematic (stretch) |
+| Largest voltage across any two terminals of any MOS device | at most 1.32 | 1.3068 | V | ff_cold sample 1 | 1.1408 | 1.3068 | met on the schematic |
+| Largest collector-emitter voltage of any npn13G2 | at most 1.5 | 1.4102 | V | ff_cold sample 1 | 1.2749 | 1.4102 | met on the schematic |
 | Model bandwidth against the transistors, 600 fF | at most 10 |  | % |  |  |  | not measured |
 | Failed checks of the logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -68,10 +68,16 @@ The figures below are from the schematic, with estimated wire loads, in the CI r
 | Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Comparator input offset, 3 sigma about the mean (R7) | at most 2.5 | 1.6523 | mV | ss_hot, 3sigma of 20 samples | -1.545 | 1.6523 | met on the schematic |
-| Final trim code away from both ends of the DAC range (R4) | at least 1, at most 62 | 23 |  | ss_hot sample 1 | 23 | 30 | met on the schematic |
+| Comparator input offset, 3 sigma about the mean (R7) | at most 2.5 | 1.6742 | mV | ss_hot, 3sigma of 20 samples | -1.5676 | 1.6742 | met on the schematic |
+| Final trim code away from both ends of the DAC range (R4) | at least 1, at most 62 | 24 |  | ss_hot sample 2 | 24 | 34 | met on the schematic |
 | Latch firings in one trim, exactly one a bit (R11) | at least 6, at most 6 | 6 |  | tt sample 1 | 6 | 6 | met on the schematic |
-| Comparator pair base-collector voltage at the trip point (R14) | at most 0 | -0.041582 | V | ss_hot | -0.17945 | -0.041582 | met on the schematic |
+| Comparator pair base-collector voltage at the trip point (R14) | at most 0 | -0.041732 | V | ss_hot | -0.17965 | -0.041732 | met on the schematic |
+
+The drawn core alone (signoff/core.toml, DRC clean and LVS matched in the same run) holds its own row:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Main shunt-feedback loop phase margin of the drawn stage alone, 600 fF and 1.2 pF | at least 45 | 57.988 | deg | ff_cold cpd=6e-13 | 57.988 | 73.902 | met |
 
 The eye and the trim at tt (tt_sample_1 for the trim) from the same CI run, plotted by `scripts/plot_main.py`, which `make main` runs:
 
