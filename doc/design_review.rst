@@ -102,7 +102,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - tt: shorting the coil raised the bandwidth, the loop was single-pole
      - Mp widened to 120 um with its bulk on vdda (gm 11 mS at 2.45 mA), Rd raised to about 1.25 kohm, so the load of about 650 ohm brings the output pole near twice the closed-loop bandwidth and the coil of 2 nH acts as about 17 nH (m near 3). The sp node resonates at 5.3 GHz at tt
      - ac and loop at every corner, 600 fF to 1.2 pF; the resistive-load record
-     - bw_1p2 1.41 GHz at worst (ss_cold), phase margin 59.7 deg and peaking 0.095 dB at worst (ff_cold, 600 fF). The resistive-load record (make record, schematic, on commit b1557d3) gives 3.44 GHz with the enhanced load at tt and 600 fF, 2.93 GHz with the coil shorted and 1.20 GHz with a plain load of equal transimpedance; at ss_hot and 1.2 pF 1.54, 1.49 and 0.55 GHz
+     - bw_1p2 1.41 GHz at worst (ss_cold), phase margin 59.7 deg and peaking 0.095 dB at worst (ff_cold, 600 fF). The resistive-load record (make record, schematic, the run named on its page) gives 3.44 GHz with the enhanced load at tt and 600 fF, 2.93 GHz with the coil shorted and 1.20 GHz with a plain load of equal transimpedance; at ss_hot and 1.2 pF 1.54, 1.49 and 0.55 GHz
    * - R16
      - Serious
      - each DAC group was one device with m, one mismatch draw
@@ -119,4 +119,4 @@ R1 is also open at start-up. In chip_cal at ff_cold after the vddl change (sampl
 
 R12 closed by a solver option, not by the budget. chip_eye at ss_hot spent its time in Sparse's matrix ordering (83k fill-ins against 22k at tt), not in time steps. Factored with KLU it takes 3 min 9 s.
 
-R15 leaves one shortfall. The coil's own share is large at 600 fF (17 percent of the bandwidth at tt) but small at 1.2 pF and ss_hot (3 percent), where the input pole dominates. The plain resistive load of the record is sized for the enhanced stage's collector current, and with the longer Rf that matches the transimpedance it settles 6.8 percent lower in current.
+R15 leaves one shortfall. The coil's own share is large at 600 fF (17 percent of the bandwidth at tt) but small at 1.2 pF and ss_hot (3 percent), where the input pole dominates. The plain resistive load of the record is sized for the enhanced stage's collector current, and with the longer Rf that matches the transimpedance it settles 6.7 percent lower in current.

@@ -233,8 +233,7 @@ def write_page(path, config, plan, results, references, agreement, started, jobs
                              "failure" if result.failed else cell(value) or "not printed", reference_value or "not printed",
                              limit, verdict])
     lines.append(spicerun.table(["Crossing", "Bench", "Condition", "Figure", "Value", "Reference", "Limit", "Verdict"], rows))
-    lines += ["", "Failures", "--------", ""]
-    lines += [f"- {text}" for text in dict.fromkeys(failures)] or ["No run failed."]
+    lines += spicerun.failure_lines(failures)
     lines += ["", "Blocks and benches", "------------------", ""]
     blocks = {}
     for block, bench, cpd in PLAN:

@@ -10,6 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure import MeasureError  # noqa: E402
+from measure.netlist import instance_nodes  # noqa: E402
 from scripts import spicerun  # noqa: E402
 from scripts.spicerun import RunError, progress  # noqa: E402
 
@@ -35,13 +37,12 @@ class Instance:
         self.text = text
         words = text.split()
         self.name = words[0].lower()
-        if self.name[0] == "x":
-            plain = [word for word in words[1:] if "=" not in word]
-            if len(plain) < 2:
-                raise RunError(f"instance without nodes or cell: {text[:80]}")
-            self.nodes, self.cell = [node.lower() for node in plain[:-1]], plain[-1].lower()
-        else:
-            self.nodes, self.cell = [node.lower() for node in words[1:3]], self.name[0]
+        try:
+            nodes, cell = instance_nodes(words)
+        except MeasureError as error:
+            raise RunError(str(error)) from None
+        self.nodes = [node.lower() for node in nodes]
+        self.cell = cell.lower() if self.name[0] == "x" else self.name[0]
         self.params = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
 
 
@@ -301,24 +302,19 @@ class Record:
         zt_final = self.zt_10meg(resistive, "sizing/zt_resistive_final")
         after = self.operating_point(resistive, "sizing/op_resistive")
 
-        # Size the coil's stand-in at the replica source resistor's length
+        # Stand in for the coil with the replica's source resistor, which the design sizes to the coil loss
         replica = replica_source(Subcircuit(self.top_path, "tia_analog"), Subcircuit(self.files["tia_core"], "tia_core"))
-        replica_width, short_length = (spice_number(replica.params[key]) * 1e6 for key in ("w", "l"))
+        short = tuple(spice_number(replica.params[key]) * 1e6 for key in ("w", "l"))
         coil_ohm = coil_resistance(self.files["ls_coil"])
-        drop = point["collector_a"] * coil_ohm
-        replica_ohm = self.resistance(replica_width, short_length, drop, "sizing/replica_source")
-        counter = iter(range(1, 100))
-        short_width = spicerun.bisect(lambda value: self.resistance(value, short_length, drop, f"sizing/short_{next(counter)}"),
-                                      0.1 * replica_width, 20 * replica_width, coil_ohm, 1e-2 * coil_ohm)
-        short_ohm = self.resistance(short_width, short_length, drop, "sizing/short_final")
-        progress(f"record: coil stand-in w={short_width:.4g}u l={short_length:.4g}u, {short_ohm:.3f} ohm "
+        replica_ohm = self.resistance(*short, point["collector_a"] * coil_ohm, "sizing/replica_source")
+        progress(f"record: coil stand-in w={short[0]:.4g}u l={short[1]:.4g}u, {replica_ohm:.3f} ohm "
                  f"against the coil's {coil_ohm:.3f} ohm")
-        shorted = self.variant("coil_shorted", short=(short_width, short_length))
+        shorted = self.variant("coil_shorted", short=short)
         shorted_point = self.operating_point(shorted, "sizing/op_coil_shorted")
         return {"point": point, "after": after, "shorted_point": shorted_point, "target": target, "width": width,
                 "length": length, "load_ohm": load_ohm, "zt_enhanced": zt_enhanced, "zt_final": zt_final,
                 "design": design, "rf_length": rf_length, "steps": self.steps, "replica": replica, "replica_ohm": replica_ohm,
-                "short": (short_width, short_length), "short_ohm": short_ohm,
+                "short": short,
                 "coil_ohm": coil_ohm,
                 "swaps": {"enhanced": enhanced, "resistive": resistive, "coil_shorted": shorted}}
 
@@ -375,13 +371,11 @@ def write_page(path, config, sizing, results, started):
         "enhanced stage, because the plain load also carries the current of Rf and the longer Rf lifts out1. "
         "Both sizes stay fixed at ss_hot.",
         "",
-        f"The coil-shorted variant replaces the coil by a plain rppd of the coil's own series resistance "
-        f"({sizing['coil_ohm']:.3g} ohm). It has the length of the replica's source resistor and is widened to "
-        f"w={sizing['short'][0]:.4g}u, where it reads {sizing['short_ohm']:.3g} ohm at tt. Rf keeps the design's size. "
-        f"That stage settles at {shorted['stage_out_v']:.4f} V and {1e3 * shorted['collector_a']:.4f} mA. "
-        f"Note that the replica's own source resistor (rppd w={replica.params.get('w', '?')} "
-        f"l={replica.params.get('l', '?')}) reads {sizing['replica_ohm']:.3g} ohm at tt, not the coil's "
-        f"{sizing['coil_ohm']:.3g} ohm.",
+        f"The coil-shorted variant replaces the coil by a copy of the replica's source resistor (rppd "
+        f"w={replica.params.get('w', '?')} l={replica.params.get('l', '?')}), which the design sizes to the coil's "
+        f"series resistance and which reads {sizing['replica_ohm']:.3g} ohm at tt against the coil's "
+        f"{sizing['coil_ohm']:.3g} ohm. Rf keeps the design's size. "
+        f"That stage settles at {shorted['stage_out_v']:.4f} V and {1e3 * shorted['collector_a']:.4f} mA.",
         "",
         "Results",
         "-------",
@@ -413,8 +407,7 @@ def write_page(path, config, sizing, results, started):
     if all(value is not None for value in bandwidths):
         lines += ["", f"At tt and {CAPACITANCES[0] * 1e12:g} pF the bandwidth is {bandwidths[0]:.3g} GHz with the enhanced "
                   f"load, {bandwidths[1]:.3g} GHz with the plain load and {bandwidths[2]:.3g} GHz with the coil shorted."]
-    lines += ["", "Failures", "--------", ""]
-    lines += [f"- {text}" for text in dict.fromkeys(failures)] or ["No run failed."]
+    lines += spicerun.failure_lines(failures)
     Path(path).write_text("\n".join(lines) + "\n")
     return failures
 
@@ -431,7 +424,7 @@ def main(argv=None):
     record = Record(config, config.root / args.out, args.jobs)
     try:
         sizing = record.size()
-    except RunError as error:
+    except (RunError, MeasureError) as error:
         raise SystemExit(f"record: sizing failed: {error}")
     results = record.table_runs(sizing["swaps"])
     failures = write_page(config.root / args.page, config, sizing, results, started)

@@ -349,6 +349,11 @@ def command_line():
     return " ".join(shlex.quote(word) for word in [Path(sys.argv[0]).as_posix(), *sys.argv[1:]])
 
 
+def failure_lines(failures):
+    """A page's closing section, every failure once, in the order met."""
+    return ["", "Failures", "--------", ""] + ([f"- {text}" for text in dict.fromkeys(failures)] or ["No run failed."])
+
+
 def table(header, rows):
     """A reStructuredText grid table."""
     rows = [[str(text) for text in row] for row in rows]

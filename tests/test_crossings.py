@@ -272,7 +272,7 @@ def fake_sizing():
     replica = load_record.Instance("xrspr vdda spr vss rppd w=20u l=0.2u")
     return {"point": point, "after": point, "shorted_point": point, "target": 183.5, "width": 6, "length": 3.97,
             "load_ohm": 183.6, "zt_enhanced": 63.6, "zt_final": 63.56, "design": design, "rf_length": 6.94,
-            "steps": 9, "replica": replica, "replica_ohm": 6.1, "short": (46.3, 0.2), "short_ohm": 2.63,
+            "steps": 9, "replica": replica, "replica_ohm": 6.1, "short": (20.0, 0.2),
             "coil_ohm": 2.64}
 
 
