@@ -84,7 +84,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - chip_eye CPU time underestimated
      - Budget of 2 to 4 minutes
      - chip_eye at tt, 2 min 40 s on one thread
-     - chip_eye at ss_hot factored with KLU finishes in 3 min 9 s on one thread (signoff sim, nominal)
+     - chip_eye at ss_hot factored with KLU finishes in 3 min 9 s on one thread (signoff sim, nominal sample, schematic core, before the load was resized)
    * - R13
      - Serious
      - ff_cold: logic on vddd drives 1.32 V gates, hidden by bridges at vddl
@@ -115,7 +115,7 @@ Open findings
 
 R1, R2 and R13 close with 13 mV to spare. When the comparator preamp moved its loads to vdda, vddl lost about 200 uA and sat only 33 mV below vddd at ff_cold, so each firing lifted the StrongARM's outputs to 1.3395 V. The rail's shunt now carries 400 uA, the drop is back at 65 mV at ff_cold, and the worst device of chip_cal at ff_cold is at 1.3068 V. Each firing still lifts the latch outputs about 55 mV above vddl.
 
-R1 is also open at start-up. In chip_cal at ff_cold after the vddl change (samples 2, 3 and 5 read from their waveforms), one latch input peaks at 1.266 to 1.269 V near 103 ns, while the level-shift sinks are still starved by the bias ramp. This is under the 1.32 V stress limit and the latch is not clocked then, but it is above the 1.26 V ceiling that R1 sets. After 150 ns neither input exceeds 1.092 V.
+R1 is also open at start-up. In chip_cal at ff_cold in the CI run on commit c68d886 (all five samples, read from their waveforms), one latch input peaks at 1.280 to 1.290 V near 104 ns, while the level-shift sinks are still starved by the bias ramp. This is under the 1.32 V stress limit and the latch is not clocked then, but it is above the 1.26 V ceiling that R1 sets. After 150 ns neither input exceeds 1.122 V.
 
 R12 closed by a solver option, not by the budget. chip_eye at ss_hot spent its time in Sparse's matrix ordering (83k fill-ins against 22k at tt), not in time steps. Factored with KLU it takes 3 min 9 s.
 

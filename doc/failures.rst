@@ -8,9 +8,9 @@ Gain stage
 
 **The coil did not act.** The first load PMOS (60 um at 1.55 mA) ran with about 0.5 V of overdrive against 0.35 to 0.47 V from source to drain, so it sat near triode with a gm of only 6 mS and an ro of 1 to 2 kohm. With Rd at about 400 ohm the load was about 350 ohm, the coil of 1.5 nH acted as only 3.3 nH, and its zero sat near 17 GHz, far above the output pole. The stage behaved as a single-pole loop (phase margin 84 to 91 degrees) and the stretch bandwidth at 1.2 pF was 0.92 GHz at ss_hot. Mp is now 120 um (gm 11 mS at 2.45 mA) and Rd about 1.25 kohm, so the load is about 650 ohm and a 2 nH coil acts as about 17 nH. The same runs give 1.54 GHz at 1.2 pF at ss_hot and 60 degrees of phase margin at ff_cold with 600 fF (signoff sim, ac and loop, schematic).
 
-**A 3 nH coil resonated too low.** With Ls at 3 nH the bandwidth was higher still, but the sp node, which carries the PMOS's Cgs and source junction, about 0.5 pF, resonated at 4.1 GHz, under the 5 GHz that the plan keeps. The coil is 2 nH, and the resonance is at 5.3 GHz at tt.
+**A 3 nH coil resonated too low.** With Ls at 3 nH the bandwidth was higher still, but the sp node, which carries the PMOS's Cgs and source junction, about 0.5 pF, resonated at 4.1 GHz, under the 5 GHz that the plan keeps. The coil is 2 nH, and the resonance is at 5.3 GHz at tt. These resonances come from the ac deck that signoff sim writes, run again in ngspice with a test current into sp (schematic).
 
-**Resistors shorter than the kit allows.** The dummy photodiode's rppd (l=0.35u) and the replica's source resistor (l=0.2u, later 0.27u) were under the kit's least rppd length of 0.5 um. The PCell quietly draws 0.5 um, so the layout would not have matched the schematic. Both now use l=0.5u with widths that keep their resistance (15.7 ohm and 3.5 ohm at tt).
+**Resistors shorter than the kit allows.** The dummy photodiode's rppd (l=0.35u) and the replica's source resistor (l=0.2u, later 0.27u) were under the kit's least rppd length of 0.5 um. The PCell quietly draws 0.5 um, so the layout would not have matched the schematic. Both now use l=0.5u with widths that keep their resistance (15.7 ohm and 3.5 ohm at tt, from the kit's model at the operating point, schematic).
 
 Comparator latch
 ----------------

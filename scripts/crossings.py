@@ -178,6 +178,15 @@ def cell(value):
     return "" if value is None else f"{value:.4g}"
 
 
+def drawn_sentence(config):
+    """Which cells the runs take from their extraction, as the sign-off command does."""
+    drawn = [entry["name"] for entry in config.data.get("cell", []) if entry.get("layout")]
+    if not drawn:
+        return "Every cell is simulated from its schematic."
+    return (f"The drawn {', '.join(drawn)} is simulated from its extraction (capacitance only), "
+            "and every other cell from its schematic.")
+
+
 def write_page(path, config, plan, results, references, agreement, started, jobs):
     minutes = (time.time() - started) / 60
     lines = [
@@ -193,7 +202,8 @@ def write_page(path, config, plan, results, references, agreement, started, jobs
         "on the nominal sample, and again at the neighbouring sign-off corner as a reference.",
         "Crossing fast_hot_low runs through ``signoff sim`` at ff_cold with temp, vdd and vddd moved by ``--at``. "
         "The other crossings and every reference run through the project's own runner, which writes the kit's corner "
-        "libraries, the sign-off options and every leaf cell of the configuration ahead of the bench deck.",
+        "libraries, the sign-off options and every leaf cell of the configuration ahead of the bench deck. "
+        + drawn_sentence(config),
         "",
     ]
     if agreement is None:
