@@ -30,6 +30,9 @@ rload outp outn 100
 ac dec 40 1e6 20e9
 let zt = db(v(outp)-v(outn))
 
+* Keep the curve for the datasheet
+wrdata zt.txt zt
+
 * Gain at 100 MHz and the last fall through -3 dB
 meas ac zt_ref find zt at=100e6
 let lim = zt_ref - 3
