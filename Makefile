@@ -1,10 +1,11 @@
 # saccade-rx build
 
 BUILD_RTL := build/rtl
+BUILD_LOGIC := build/logic
 SIM := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout layout-png setup test main crossings record
+.PHONY: all rtl logic layout layout-png setup test main crossings record
 
 all: rtl layout
 
@@ -14,6 +15,19 @@ rtl: $(BUILD_RTL)/sar_cal.vvp
 $(BUILD_RTL)/sar_cal.vvp: rtl/sar_cal.sv
 	@mkdir -p $(BUILD_RTL)
 	iverilog -g2012 -Wall -DCOSIM -s sar_cal_cosim -o $@ $<
+
+# Run the trim logic's testbench and reset test in Icarus, every time
+# Both are compiled before either runs, and without COSIM, so that a compile
+# error prints no figure and sar_cal is the only design top.
+LOGIC_SOURCES := verif/trim_path.sv rtl/sar_cal.sv
+
+logic:
+	@mkdir -p $(BUILD_LOGIC)
+	rm -f $(BUILD_LOGIC)/bench.vvp $(BUILD_LOGIC)/reset_test.vvp
+	iverilog -g2012 -Wall -s sar_cal_bench -o $(BUILD_LOGIC)/bench.vvp verif/sar_cal_bench.sv $(LOGIC_SOURCES)
+	iverilog -g2012 -Wall -s sar_cal_reset_test -o $(BUILD_LOGIC)/reset_test.vvp verif/sar_cal_reset_test.sv $(LOGIC_SOURCES)
+	vvp -n $(BUILD_LOGIC)/bench.vvp
+	vvp -n $(BUILD_LOGIC)/reset_test.vvp
 
 # Draw the gain stage, every time, since the script reads the kit's cells
 layout:
