@@ -4,7 +4,7 @@ BUILD_RTL := build/rtl
 SIM := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout layout-png setup test main crossings record
+.PHONY: all rtl layout layout-png setup test main crossings record flow
 
 all: rtl layout
 
@@ -14,6 +14,10 @@ rtl: $(BUILD_RTL)/sar_cal.vvp
 $(BUILD_RTL)/sar_cal.vvp: rtl/sar_cal.sv
 	@mkdir -p $(BUILD_RTL)
 	iverilog -g2012 -Wall -DCOSIM -s sar_cal_cosim -o $@ $<
+
+# Run the trim logic through the OpenROAD flow and time it at both corners
+flow:
+	python3 flow/sar_cal_flow.py
 
 # Draw the gain stage, every time, since the script reads the kit's cells
 layout:
