@@ -5,7 +5,7 @@ BUILD_LOGIC := build/logic
 SIM := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl logic layout layout-png setup test main crossings record
+.PHONY: all rtl logic layout layout-png setup test main crossings record flow
 
 all: rtl layout
 
@@ -28,6 +28,10 @@ logic:
 	iverilog -g2012 -Wall -s sar_cal_reset_test -o $(BUILD_LOGIC)/reset_test.vvp verif/sar_cal_reset_test.sv $(LOGIC_SOURCES)
 	vvp -n $(BUILD_LOGIC)/bench.vvp
 	vvp -n $(BUILD_LOGIC)/reset_test.vvp
+
+# Run the trim logic through the OpenROAD flow and time it at both corners
+flow:
+	python3 flow/sar_cal_flow.py
 
 # Draw the gain stage, every time, since the script reads the kit's cells
 layout:
