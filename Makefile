@@ -5,7 +5,7 @@ BUILD_LOGIC := build/logic
 SIM := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl logic layout layout-png setup test main crossings record flow
+.PHONY: all rtl logic layout layout-png setup test main crossings record flow datasheet
 
 all: rtl layout
 
@@ -64,3 +64,10 @@ crossings: all
 # Compare the enhanced load with a plain resistive one
 record:
 	python3 scripts/load_record.py -j $(JOBS)
+
+# Write the datasheet's results, the README tables and the plots from a whole sign-off run
+# RUN names the run on the page, for example "CI run on commit abc1234".
+RUNS ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: give RUN, the name of the run" >&2; exit 1; }
+	PYTHONPATH=. python3 scripts/datasheet.py --runs $(RUNS) --name "$(RUN)"

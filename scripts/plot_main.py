@@ -16,7 +16,7 @@ UI = 400e-12
 DELAY = 5e-9
 
 
-def plot_eye(folder, out):
+def plot_eye(folder, out, title="PRBS7 eye, 20 uA, 2.5 Gb/s, tt, schematic"):
     table = read_columns(os.path.join(folder, "eye.txt"), 2)
     time, vdiff = table[:, 0], table[:, 1] * 1e3
 
@@ -31,7 +31,7 @@ def plot_eye(folder, out):
         axes.plot(piece_phase, piece_trace, color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title("PRBS7 eye, 20 uA, 2.5 Gb/s, tt, schematic")
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
@@ -39,7 +39,7 @@ def plot_eye(folder, out):
     print(f"plot_main: wrote {out}")
 
 
-def plot_trim(folder, out):
+def plot_trim(folder, out, title="Power-up offset trim, tt, schematic"):
     plot = read_transient(os.path.join(folder, "chip_cal.raw"))
     time = plot["time"] * 1e6
     offset = (plot.voltage("outp") - plot.voltage("outn")) * 1e3
@@ -55,7 +55,7 @@ def plot_trim(folder, out):
     top.set_ylabel("outp - outn (mV)")
     top.set_ylim(-40, 40)
     top.grid(alpha=0.3)
-    top.set_title("Power-up offset trim, tt, schematic")
+    top.set_title(title)
     bottom.step(time[window], code[window], where="post", color="tab:red", linewidth=0.8)
     bottom.plot(time[window], plot.voltage("cal_done")[window] * 40, color="tab:green", linewidth=0.8, label="cal_done")
     bottom.set_ylabel("DAC code")
