@@ -1,0 +1,135 @@
+saccade-rx datasheet
+====================
+
+saccade-rx is a 2.5 Gb/s optical-receiver transimpedance front end for IHP SG13G2. It takes the current of an external photodiode of 600 fF to 1.2 pF and drives a differential voltage into a 100 ohm load. At power-up it trims its own output offset, and it raises cal_done when the trim is complete. You supply 1.5 V for the analog blocks, 1.2 V for the latch, the DAC switches and the logic, a bias current of 100 uA, a 100 MHz clock and an active-low reset.
+
+The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its load is an sg13_lv PMOS current source with a 2 nH coil in its source and an rppd across it. The PMOS presents the coil multiplied by about 1 + gm R, so the small coil peaks the response as a much larger one would (inductance-enhanced active shunt peaking, after Oh and Lee, "An Inductance Enhancement Technique and Its Application to a Shunt-Peaked 2.5 Gb/s Transimpedance Amplifier Design", section III). A replica of the stage, low-passed near 10 MHz, gives the reference against which the signal is made differential. A post-amplifier and emitter followers drive the outputs.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Supply
+     - Use
+   * - iin
+     - input
+     - vdda
+     - Photodiode current. Connect the photodiode's anode through its bond (the benches use 10 ohm). The input sits near 0.9 to 1.1 V.
+   * - outp, outn
+     - output
+     - vdda
+     - Differential output into 100 ohm. Light drives outp above outn.
+   * - cal_done
+     - output
+     - vddl
+     - High once the offset trim has finished. It stays high until the next reset.
+   * - clk
+     - input
+     - vddd
+     - 100 MHz clock for the trim logic.
+   * - rst_n
+     - input
+     - vddd
+     - Active-low reset. The trim starts when it is released.
+   * - ibias
+     - input
+     - vdda
+     - 100 uA bias current into the IP. Every bias current is mirrored from it.
+   * - vdda
+     - supply
+     -
+     - 1.5 V, analog blocks.
+   * - vddd
+     - supply
+     -
+     - 1.2 V. It feeds the local rail vddl, about 70 mV lower, which supplies the latch, the DAC switches and the logic.
+   * - vss
+     - ground
+     -
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - vdda
+     - 1.42 to 1.58 V
+   * - vddd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 85 C
+   * - Photodiode capacitance
+     - 600 fF to 1.2 pF
+   * - Output load
+     - 100 ohm differential
+   * - Bit rate
+     - 2.5 Gb/s NRZ
+   * - clk
+     - 100 MHz
+
+The figures are held at four corners. tt is typical process at 1.5 V, 1.2 V and 27 C. ss_hot and ss_cold are slow process with slow resistors, capacitors and npn devices at 1.42 V and 1.08 V, at 85 C and 0 C. ff_cold is fast process with fast passives at 1.58 V and 1.32 V and 0 C.
+
+Start-up and trim
+-----------------
+
+Hold rst_n low while the supplies ramp. While rst_n is low the DAC holds mid-code (100000), the latch clock is stopped and cal_done is low. Keep the photodiode dark from the release of rst_n until cal_done rises.
+
+After release the logic synchronises rst_n in two clock cycles and waits eight more. It then decides one DAC bit at a time from the MSB down. Each bit is set, left 10 cycles to settle, and decided by one firing of the comparator across the outputs, so the latch fires exactly six times. cal_done rises 76 cycles after release, 0.76 us at 100 MHz, and the code is held until the next reset. The comparator's clock is stopped while data is received, so it cannot disturb the outputs.
+
+.. image:: plots/trim_tt.png
+
+Performance
+-----------
+
+The table below holds every row of the specification and of the project's own rows, with the worst figure at each corner. Where a row is held over several photodiode capacitances or mismatch samples, each corner shows the value that decides the row there. The Source column says where each figure comes from:
+
+- extracted core: the whole receiver, with the drawn gain stage (tia_core) simulated from its capacitance extraction and every other block from its schematic with estimated wire loads;
+- extracted layout: the drawn gain stage alone, from its extraction;
+- schematic: the comparator and the output stage from their schematics;
+- model: the Python model of the front end, fitted at that corner to block simulations with the extracted gain stage;
+- RTL in Icarus: the trim logic's own testbench;
+- routed logic: the trim logic routed by the OpenROAD flow for the sg13g2 cells, timed with the slow and fast Liberty corners and a 5 percent derate.
+
+The noise figures are estimated from .noise. ngspice has no periodic noise analysis and its devices are silent in transient, so no noise comes from a clocked or transient run.
+
+.. include:: datasheet_results.rst
+
+Transimpedance and noise
+------------------------
+
+.. image:: plots/zt_corners.png
+
+.. image:: plots/noise_spectrum.png
+
+The noise is the input-referred current density from .noise with a 600 fF photodiode. Its rms over 10 MHz to 1.4 GHz is the noise row of the table.
+
+Eye and sensitivity
+-------------------
+
+The eye below is a PRBS7 pattern at 20 uA peak-to-peak and 2.5 Gb/s through the whole circuit, with the trim logic running through d_cosim, at the corner with the least vertical opening.
+
+.. image:: plots/eye_worst.png
+
+The sensitivity curve is from the model. It adds the output noise from .noise to the eye of a long PRBS record and gives the bit error ratio against peak-to-peak input current. Its page, with the input current for a bit error ratio of 1e-12, is the sensitivity record (doc/sensitivity.rst).
+
+.. image:: plots/sensitivity.png
+
+Layout
+------
+
+The gain stage, its load transistors, its feedback resistors and the replica are drawn in one cell, tia_core, with matched devices side by side. The coil, the bias, the post-amplifier, the DAC, the comparator and the logic are not drawn.
+
+.. image:: plots/tia_core_layout.png
+
+Reproducing the figures
+-----------------------
+
+``bash .ci/run`` builds everything, runs the tests and signs off every configuration. ``make datasheet RUN="..."`` then writes the table and the plots of this page from that run's folder, build/signoff. The long records (the PRBS record, the sensitivity sweep and the calibration over many mismatch draws) are make targets, described in the README.
