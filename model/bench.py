@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -19,7 +18,7 @@ from model.chain import CPD, FrontEnd, jsonable
 from model.dac import group_weights, step_volts, unit_current, weight_errors, worst_weight_error
 from model.data import read_response, read_spectrum, read_sweep, read_values
 from model.noise import band_power, fit_noise
-from model.response import bandwidth, decibels, grid, peaking, reference_level
+from model.response import bandwidth, grid, peaking, reference_level
 from model.stage import fit_stage
 from scripts.spicerun import find_errors
 
@@ -121,7 +120,12 @@ def dac_weights(folder):
 
 
 def comparator_offset(folder, common):
-    """Input offset of the preamplifier, where its output difference crosses zero, and its gain there."""
+    """Input offset of the preamplifier, where its output difference crosses zero, and its gain there.
+
+    The latch's own offset is not simulated, since it needs a clocked transient. Its input pair (24u/0.5u)
+    spreads by about 1.6 mV differential at the kit's A_VT of 3.9 mV um, and the preamplifier's gain of 11
+    or more divides that to about 0.15 mV at the comparator's input.
+    """
     start, stop = common - decks.COMPARATOR_SPAN, common + decks.COMPARATOR_SPAN
     inputs, difference = read_sweep(folder / "comparator_sweep.txt", start, stop, decks.COMPARATOR_STEP)
     signs = numpy.sign(difference)
@@ -134,6 +138,14 @@ def comparator_offset(folder, common):
         raise ModelError("the preamplifier's output falls as its positive input rises")
     crossing = inputs[k] - difference[k] / slope
     return crossing - common, slope
+
+
+def decision_noise(folder, gain_at_balance):
+    """Output noise rms as the comparator sees it, through the preamplifier's own response."""
+    frequency, density = read_spectrum(folder / "stage_onoise.txt", *decks.NOISE)
+    points, response = read_response(folder / "comparator_gain.txt", *decks.AC)
+    shape = numpy.abs(numpy.interp(numpy.log(frequency), numpy.log(points), numpy.abs(response))) / gain_at_balance
+    return math.sqrt(band_power(frequency, density * shape, frequency[0], frequency[-1]))
 
 
 def run_model(setup):
@@ -174,6 +186,7 @@ def run_model(setup):
     unit = unit_current(weights)
     worst_error, worst_group = worst_weight_error(weights)
     cmp_offset, cmp_gain = comparator_offset(folder, 0.5 * (output_levels["v(outp)"] + output_levels["v(outn)"]))
+    cmp_noise = decision_noise(folder, cmp_gain)
 
     pair = stage.dominant_pair(CPD)
     figures = {
@@ -203,6 +216,7 @@ def run_model(setup):
         "dac_weight_err_lsb": worst_error,
         "cmp_offset_mv": cmp_offset * 1e3,
         "cmp_gain": cmp_gain,
+        "cmp_noise_mv": cmp_noise * 1e3,
         "offset_pretrim_mv": (output_levels["v(outp)"] - output_levels["v(outn)"]) * 1e3,
         "stage_offset_mv": (levels["v(out1)"] - levels["v(ref)"]) * 1e3,
     }
@@ -216,7 +230,7 @@ def run_model(setup):
         "noise": {"spectrum": spectrum.to_dict(), "band_hz": NOISE_BAND, "output_rms_v": output_rms},
         "dac": {"weights_a": weights, "unit_a": unit, "errors_lsb": weight_errors(weights), "worst_group": worst_group,
                 "main_off_a": off["main"], "replica_off_a": off["replica"], "dc_transimpedance_ohm": zt_dc},
-        "comparator": {"offset_v": cmp_offset, "gain": cmp_gain},
+        "comparator": {"offset_v": cmp_offset, "gain": cmp_gain, "decision_noise_v": cmp_noise},
         "levels": {**levels, **postamp_levels, **output_levels},
         "residuals": {"stage": stage_worst, "postamp": postamp_worst, "outbuf": outbuf_worst, "noise": noise_worst},
         "figures": figures,

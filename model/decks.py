@@ -40,9 +40,11 @@ def logic(code, high):
 def output_load(comparator=True):
     # Load the outputs as tia_analog and the benches do
     lines = ["rload outp outn 100", "xwoutp outp 0 cparasitic c=60f", "xwoutn outn 0 cparasitic c=60f"]
+
+    # Leave the latch off the preamplifier. Its gates draw no dc and add little to the preamplifier's
+    # 2.5 pF collector capacitors, and its bistable operating point can stall the solver for minutes.
     if comparator:
-        lines += ["xpre outp outn cpp cpn vdda vddl vnb vpb 0 cmp_preamp", "vgclk gclk 0 0",
-                  "xlatch cpp cpn gclk q qb vddl 0 strongarm"]
+        lines += ["xpre outp outn cpp cpn vdda vddl vnb vpb 0 cmp_preamp"]
     return lines
 
 
@@ -162,21 +164,24 @@ def outbuf(files, pap, pan):
 
 
 def comparator(files, common):
-    """Comparator preamplifier swept about the outputs' level, the latch idle as its load."""
+    """Comparator preamplifier swept about the outputs' level, and its ac response at balance."""
     start, stop = common - COMPARATOR_SPAN, common + COMPARATOR_SPAN
     lines = opening("Model: comparator preamplifier", files) + bias() + [
         "",
         "* One input swept, the other held at the outputs' level",
-        f"vinp outp 0 dc {common:.9g}",
+        f"vinp outp 0 dc {common:.9g} ac 1",
         f"vinn outn 0 dc {common:.9g}",
         "xpre outp outn cpp cpn vdda vddl vnb vpb 0 cmp_preamp",
-        "vgclk gclk 0 0",
-        "xlatch cpp cpn gclk q qb vddl 0 strongarm",
         "",
         ".control",
         f"dc vinp {start:.9g} {stop:.9g} {COMPARATOR_STEP:g}",
         "let difference = v(cpp)-v(cpn)",
         "wrdata comparator_sweep.txt difference",
+        "",
+        "* Response at balance, which band-limits the noise that each decision sees",
+        f"ac {sweep(AC)}",
+        "let gain = v(cpp)-v(cpn)",
+        "wrdata comparator_gain.txt gain",
         ".endc",
         ".end",
     ]
