@@ -28,6 +28,12 @@ class Amplifier:
             result = result / (1 + s / (2 * math.pi * pole))
         return result
 
+    def zeros_poles_gain(self):
+        """Zeros and poles in rad/s, and the gain, of the response."""
+        zero = 2 * math.pi * self.thermal_zero_hz
+        poles = [2 * math.pi * self.thermal_pole_hz] + [2 * math.pi * pole for pole in self.poles_hz]
+        return numpy.array([-zero]), -numpy.array(poles), self.gain / zero * numpy.prod(poles)
+
     @property
     def fast_gain(self):
         """Gain above the thermal doublet."""

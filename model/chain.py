@@ -27,6 +27,13 @@ class FrontEnd:
         """Differential output voltage per photocurrent, in ohm."""
         return self.stage.transimpedance(frequency, cpd) * self.postamp.response(frequency) * self.outbuf.response(frequency)
 
+    def zeros_poles_gain(self, cpd=CPD):
+        """Zeros and poles in rad/s, and the gain, of the whole transimpedance."""
+        parts = [self.stage.zeros_poles_gain(cpd), self.postamp.zeros_poles_gain(), self.outbuf.zeros_poles_gain()]
+        zeros = numpy.concatenate([part[0] for part in parts])
+        poles = numpy.concatenate([part[1] for part in parts])
+        return zeros, poles, float(numpy.real(numpy.prod([part[2] for part in parts])))
+
     def dc_transimpedance(self, cpd=CPD):
         return float(abs(self.transimpedance([0.0], cpd)[0]))
 

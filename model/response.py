@@ -5,7 +5,7 @@ import math
 import numpy
 import skrf
 from scipy.optimize import least_squares
-from scipy.special import erfc, erfcinv
+from scipy.special import erfc, erfcinv, log_ndtr
 
 from model import ModelError
 
@@ -89,6 +89,11 @@ def pole_quality(pole):
 def ber(quality):
     """Bit error ratio of a Gaussian eye with Q factor quality."""
     return 0.5 * erfc(quality / math.sqrt(2))
+
+
+def log10_ber(quality):
+    """Decimal logarithm of ber(quality), which stays finite where the ratio itself underflows."""
+    return float(log_ndtr(-quality) / math.log(10))
 
 
 def quality_for_ber(ratio):

@@ -17,6 +17,12 @@ START = {"gm": 0.09, "load_resistance": 400.0, "load_inductance": 12e-9, "output
          "input_resistance": 5000.0}
 
 
+def roots(polynomial, scale=1e10):
+    # Find the roots in s / scale, since the coefficients in s span some fifty decades
+    coefficients = polynomial.coef * scale ** numpy.arange(len(polynomial.coef))
+    return Polynomial(coefficients).roots() * scale
+
+
 @dataclasses.dataclass
 class Stage:
     """Q1 with the enhanced load and the feedback resistor, fed by the photodiode through its bond.
@@ -68,15 +74,23 @@ class Stage:
         determinant = base * output + feedback * (base + output + self.gm)
         return (base + feedback) / determinant
 
-    def poles(self, cpd):
-        """Closed-loop poles in rad/s, from the same nodal equations cleared of fractions."""
+    def polynomials(self, cpd):
+        """Numerator and denominator of the transimpedance in s, from the nodal equations cleared of fractions."""
         load = Polynomial([self.load_resistance, self.load_inductance])
         bond = Polynomial([1, self.bond_resistance * cpd])
         feedback = Polynomial([1 / self.feedback_resistance, self.feedback_capacitance])
         base = Polynomial([1 / self.input_resistance, self.input_capacitance]) * bond + Polynomial([0, cpd])
         output = 1 + Polynomial([0, self.output_capacitance]) * load
         determinant = base * output + feedback * (base * load + output * bond + self.gm * load * bond)
-        return determinant.roots()
+        return (self.gm - feedback) * load, determinant
+
+    def zeros_poles_gain(self, cpd):
+        """Zeros and poles in rad/s, and the gain, of the transimpedance."""
+        numerator, denominator = self.polynomials(cpd)
+        return roots(numerator), roots(denominator), numerator.coef[-1] / denominator.coef[-1]
+
+    def poles(self, cpd):
+        return roots(self.polynomials(cpd)[1])
 
     def dominant_pair(self, cpd):
         """The complex pole pair nearest the origin, or the two lowest real poles."""
