@@ -4,7 +4,7 @@ BUILD_RTL := build/rtl
 SIM := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout layout-png setup test main crossings record
+.PHONY: all rtl layout layout-png setup test main crossings record prbs-record sensitivity calibration-record
 
 all: rtl layout
 
@@ -46,3 +46,13 @@ crossings: all
 # Compare the enhanced load with a plain resistive one
 record:
 	python3 scripts/load_record.py -j $(JOBS)
+
+# Long records through the model, outside CI, each after its own model bench runs
+prbs-record: layout
+	python3 scripts/prbs_record.py
+
+sensitivity: layout
+	python3 scripts/sensitivity.py
+
+calibration-record: layout
+	python3 scripts/calibration_record.py -j $(JOBS)
