@@ -63,7 +63,7 @@ def page_opening(title, target, runs, started):
         "",
         f"This page was written by ``python3 {command_line()}`` on commit {git_describe(ROOT)}, "
         f"{datetime.date.today().isoformat()}, in {(time.time() - started) / 60:.1f} minutes. "
-        "Every figure on it comes from the behavioural model, whose parameters the model bench fitted to block "
+        "Every figure on it comes from the behavioural model, unless a row names the transistors. The model bench fitted its parameters to block "
         "simulations of the extracted gain stage and the schematics of the other blocks, in these runs:",
         "",
         *[f"- ``{command}``" for command in runs.commands],

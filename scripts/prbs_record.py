@@ -69,7 +69,7 @@ def page(runs, corner, record, result, count, seed, started):
         "",
         table(["Model at " + corner, "Value"], [
             ["Bandwidth, model (GHz)", f"{figures['bw_model_ghz']:.4g}"],
-            ["Bandwidth, transistors (GHz)", f"{figures['bw_tran_ghz']:.4g}"],
+            ["Bandwidth of the analog top on transistors, extracted core (GHz)", f"{figures['bw_tran_ghz']:.4g}"],
             ["Transimpedance at 100 MHz (dBOhm)", f"{figures['zt_model_dbohm']:.4g}"],
             ["Input noise, rms over 10 MHz to 1.4 GHz (pA/rtHz)", f"{figures['in_pa']:.4g}"],
             ["Output noise, rms over 1 MHz to 20 GHz (mV)", f"{record['noise']['output_rms_v'] * 1e3:.4g}"],
