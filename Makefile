@@ -5,7 +5,7 @@ BUILD_LOGIC := build/logic
 SIM := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl logic layout layout-png setup test main crossings record flow datasheet
+.PHONY: all rtl logic layout layout-png setup test main crossings record flow datasheet prbs-record sensitivity calibration-record
 
 all: rtl layout
 
@@ -64,6 +64,16 @@ crossings: all
 # Compare the enhanced load with a plain resistive one
 record:
 	python3 scripts/load_record.py -j $(JOBS)
+
+# Long records through the model, outside CI, each after its own model bench runs
+prbs-record: layout
+	python3 scripts/prbs_record.py
+
+sensitivity: layout
+	python3 scripts/sensitivity.py
+
+calibration-record: layout
+	python3 scripts/calibration_record.py -j $(JOBS)
 
 # Write the datasheet's results, the README tables and the plots from a whole sign-off run
 # RUN names the run on the page, for example "CI run on commit abc1234".
