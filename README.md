@@ -94,7 +94,7 @@ The eye and the trim at tt (tt_sample_1 for the trim) from the same CI run, plot
 
 You need the `signoff` command, the project's sign-off tool, on your PATH. It runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, which the test command prints.
 
-The machine must also provide ngspice 45 with XSPICE and d_cosim, Icarus Verilog, KLayout with its Python module, and the ihp-sg13g2 PDK under `$PDK_ROOT`. The set-up step installs the Debian and Python packages (numpy, scipy, scikit-rf, pytest, matplotlib) that the scripts use.
+The machine must also provide ngspice 45 with XSPICE and d_cosim, Icarus Verilog, KLayout with its Python module, OpenROAD with Yosys and OpenSTA, the OpenROAD flow scripts under `$FLOW_HOME`, and the ihp-sg13g2 PDK under `$PDK_ROOT`. The set-up step installs the Debian and Python packages (numpy, scipy, scikit-rf, pytest, matplotlib) that the scripts use.
 
 ## Use
 
@@ -111,12 +111,19 @@ The gain stage tia_core is drawn by `make layout` into build/gds/tia_core.gds, a
 
 ![Gain stage layout](doc/plots/tia_core_layout.png)
 
-Two records are too long for CI and are kept as make targets whose pages are committed:
+The trim logic has its own testbench and reset test in Icarus (`make logic`) and goes through the kit's stock OpenROAD flow for the sg13g2 cells (`make flow`). Both are benches of signoff/tia.toml.
+
+Records too long for CI are kept as make targets whose pages are committed:
 
 ```
-make crossings   # the shortest benches at the corner crossings, into doc/crossings.rst
-make record      # the gain stage against a plain resistive load, into doc/load_record.rst
+make crossings            # the shortest benches at the corner crossings, into doc/crossings.rst
+make record               # the gain stage against a plain resistive load, into doc/load_record.rst
+make prbs-record          # a long PRBS31 record through the model, into doc/prbs_record.rst
+make sensitivity          # bit error ratio against input current from the model, into doc/sensitivity.rst
+make calibration-record   # the trim over many mismatch draws with the model, into doc/calibration_record.rst
 ```
+
+After a whole sign-off run, `make datasheet RUN="..."` writes the datasheet's table and plots and the tables above from build/signoff. The datasheet is doc/datasheet.rst.
 
 
 ## Layout of the repository
@@ -125,6 +132,9 @@ make record      # the gain stage against a plain resistive load, into doc/load_
 |---|---|
 | circuits/ | One SPICE subcircuit a block |
 | rtl/ | The trim logic, sar_cal.sv |
+| verif/ | The trim logic's testbench and reset test |
+| flow/ | The OpenROAD flow configuration, constraints and script for the trim logic |
+| model/ | The Python model of the front end and its command bench |
 | layout/ | The klayout.db script that draws the gain stage tia_core |
 | benches/ | ngspice testbenches |
 | measure/ | Post scripts that turn bench output into figures |
