@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and again after the first cut was simulated. The table keeps each finding with its failing case, its severity, the fix, and the run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from the CI run of `bash .ci/run` on commit c68d886 (2026-12-23), with the drawn gain stage simulated from its extraction and every other block from its schematic, and with five fixed-seed mismatch samples at each corner for chip_cal.
+The plan was reviewed before design work by readers who had only the requirements and the plan, and again after the first cut was simulated. The table keeps each finding with its failing case, its severity, the fix, and the run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from the CI run of `bash .ci/run` on commit 50b80df (2026-12-23), which gave the same figures as the run on commit c68d886 for every row that both hold, with the drawn gain stage simulated from its extraction and every other block from its schematic, and with five fixed-seed mismatch samples at each corner for chip_cal.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,8 @@ The plan was reviewed before design work by readers who had only the requirement
      - Serious
      - ff_cold: logic on vddd drives 1.32 V gates, hidden by bridges at vddl
      - Logic on vddl, bridges at vddl's level, clk and rst_n divided by 0.95 and buffered on vddl
-     - chip_cal mos_vmax_v at ff_cold; the flow's setup slack of 1.5 ns is pending with the flow
-     - 1.3068 V at ff_cold (see R1); no input buffer is the worst device
+     - chip_cal mos_vmax_v at ff_cold; the flow's setup slack at the slow Liberty corner, held to 1.5 ns by the project row setup_slow_vddl
+     - 1.3068 V at ff_cold (see R1), no input buffer is the worst device; setup slack 2.248 ns at the slow corner with a 5 percent derate
    * - R14
      - Serious
      - every corner: the comparator pair saturated by 0.27 to 0.54 V
@@ -101,14 +101,14 @@ The plan was reviewed before design work by readers who had only the requirement
      - Serious
      - tt: shorting the coil raised the bandwidth, the loop was single-pole
      - Mp widened to 120 um with its bulk on vdda (gm 11 mS at 2.45 mA), Rd raised to about 1.25 kohm, so the load of about 650 ohm brings the output pole near twice the closed-loop bandwidth and the coil of 2 nH acts as about 17 nH (m near 3). The sp node resonates at 5.3 GHz at tt
-     - ac and loop at every corner, 600 fF to 1.2 pF; the resistive-load record
-     - bw_1p2 1.41 GHz at worst (ss_cold), phase margin 59.7 deg and peaking 0.095 dB at worst (ff_cold, 600 fF). The resistive-load record (make record, schematic, the run named on its page) gives 3.44 GHz with the enhanced load at tt and 600 fF, 2.93 GHz with the coil shorted and 1.20 GHz with a plain load of equal transimpedance; at ss_hot and 1.2 pF 1.54, 1.49 and 0.55 GHz
+     - ac and loop at every corner, 600 fF to 1.2 pF; the project row pm_coil, which holds the phase margin at 600 fF to 75 deg or less so that a load that loses its enhanced inductance fails; the planted fault that leaves out the gate bypass; the resistive-load record
+     - bw_1p2 1.41 GHz at worst (ss_cold), phase margin 59.7 deg and peaking 0.095 dB at worst (ff_cold, 600 fF), phase margin at 600 fF 71.3 deg at most (ss_cold). With the gate bypass left out, the phase margin at 600 fF is 76.7 to 85.9 deg and the fault is caught. The resistive-load record (make record, schematic, the run named on its page) gives 3.44 GHz with the enhanced load at tt and 600 fF, 2.93 GHz with the coil shorted and 1.20 GHz with a plain load of equal transimpedance; at ss_hot and 1.2 pF 1.54, 1.49 and 0.55 GHz
    * - R16
      - Serious
      - each DAC group was one device with m, one mismatch draw
      - Every unit its own instance
-     - chip_cal with five mismatch samples at every corner
-     - final offset 2.65 mV at most, codes 24 to 34 over 20 samples
+     - chip_cal with five mismatch samples at every corner; the model's DAC fit (row dac_weights) and the planted fault of a group one unit short
+     - final offset 2.65 mV at most, codes 24 to 34 over 20 samples; group weight error 0.016 LSB at most, 1.0 LSB with the fault
 
 Open findings
 -------------
