@@ -11,11 +11,15 @@ class MeasureError(Exception):
     pass
 
 
-def print_figures(figures):
-    # Check every figure before printing any, so that a failed run prints none
+def check_figures(figures):
     for name, value in figures.items():
         if value is None or not math.isfinite(value):
             raise MeasureError(f"figure {name} is {value}")
+
+
+def print_figures(figures):
+    # Check every figure before printing any, so that a failed run prints none
+    check_figures(figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,11 +1,7 @@
 # Behavioural model of the front end
 
-import sys
+from measure import MeasureError, progress  # noqa: F401
 
 
-class ModelError(Exception):
+class ModelError(MeasureError):
     pass
-
-
-def progress(text):
-    print(text, file=sys.stderr, flush=True)

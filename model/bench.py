@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from measure import MeasureError
+from measure import MeasureError, check_figures, print_figures
 from measure.noise import band_rms, check_parts, read_parts
 from model import ModelError, decks, progress
 from model.amplifier import fit_amplifier
@@ -243,19 +243,14 @@ def main():
     try:
         setup = settings()
         figures, record = run_model(setup)
-    except ModelError as error:
+        check_figures(figures)
+    except MeasureError as error:
         print(f"model: failed: {error}", file=sys.stderr)
         sys.exit(1)
 
-    # Check every figure before printing any, so that a failed run prints none
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        print(f"model: failed: figure {bad[0]} is {figures[bad[0]]}", file=sys.stderr)
-        sys.exit(1)
     (setup["folder"] / "model.json").write_text(json.dumps(jsonable(record), indent=1) + "\n")
     progress(f"model: {setup['corner']} done in {time.time() - started:.1f} s")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

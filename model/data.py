@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy
 
+from measure import MeasureError, read_columns
 from model import ModelError
 
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
@@ -13,28 +14,10 @@ VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 def read_table(path, columns):
     """Rows of exactly columns numbers from a wrdata file, as a 2-D array."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ModelError(f"{path} line {number}: not numbers: {line.strip()[:60]}") from None
-        if len(values) != columns:
-            raise ModelError(f"{path} line {number}: {len(values)} columns, expected {columns}")
-        rows.append(values)
-    if not rows:
-        raise ModelError(f"{path} holds no data")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
-        raise ModelError(f"{path} holds a value that is not finite")
-    return table
+        return read_columns(str(path), columns)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def check_sweep(path, scale, start, stop, per_decade):

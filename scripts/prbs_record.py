@@ -24,12 +24,17 @@ LOW = 0.0
 SKIP_BITS = 64
 
 
+def noiseless_record(front_end, count, low, high):
+    """The bits of a PRBS31 record and the model's output for them, sampled SAMPLES_PER_BIT times a bit."""
+    bits = prbs(*PRBS31, count)
+    wave = nrz(bits, low, high, SAMPLES_PER_BIT, round(EDGE / UI * SAMPLES_PER_BIT))
+    return bits, filter_through(*front_end.zeros_poles_gain(CPD), wave, SAMPLES_PER_BIT / UI)
+
+
 def prbs_record(front_end, noise_rms, count, seed):
     """Eye of a PRBS31 record through the model, without noise and with Gaussian noise of noise_rms."""
     started = time.time()
-    bits = prbs(*PRBS31, count)
-    wave = nrz(bits, LOW, HIGH, SAMPLES_PER_BIT, round(EDGE / UI * SAMPLES_PER_BIT))
-    output = filter_through(*front_end.zeros_poles_gain(CPD), wave, SAMPLES_PER_BIT / UI)
+    bits, output = noiseless_record(front_end, count, LOW, HIGH)
     clean = eye(output, bits, SAMPLES_PER_BIT, SKIP_BITS)
     progress(f"prbs: {count} bits filtered and judged in {time.time() - started:.1f} s, "
              f"height {clean['height'] * 1e3:.3f} mV, width {clean['width_ui']:.3f} UI")

@@ -16,10 +16,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import ModelError  # noqa: E402
 from model.chain import CPD  # noqa: E402
-from model.link import PRBS31, bisect, eye, filter_through, nrz, prbs, worst_quality  # noqa: E402
+from model.link import bisect, eye, worst_quality  # noqa: E402
 from model.response import log10_ber, quality_for_ber  # noqa: E402
 from scripts.model_runs import Runs, page_opening, progress, write_page  # noqa: E402
-from scripts.prbs_record import EDGE, SAMPLES_PER_BIT, SKIP_BITS, UI  # noqa: E402
+from scripts.prbs_record import EDGE, SAMPLES_PER_BIT, SKIP_BITS, UI, noiseless_record  # noqa: E402
 from scripts.spicerun import table  # noqa: E402
 
 CORNERS = ("ss_hot", "tt", "ss_cold", "ff_cold")
@@ -30,9 +30,7 @@ REFERENCE = 20e-6
 
 def opening_per_amp(front_end, count):
     """Vertical opening of a noiseless PRBS31 record, per ampere peak-to-peak, which the linear model scales exactly."""
-    bits = prbs(*PRBS31, count)
-    wave = nrz(bits, 0.0, REFERENCE, SAMPLES_PER_BIT, round(EDGE / UI * SAMPLES_PER_BIT))
-    output = filter_through(*front_end.zeros_poles_gain(CPD), wave, SAMPLES_PER_BIT / UI)
+    bits, output = noiseless_record(front_end, count, 0.0, REFERENCE)
     return eye(output, bits, SAMPLES_PER_BIT, SKIP_BITS)["height"] / REFERENCE
 
 

@@ -198,7 +198,7 @@ def test_response_file_is_read():
     assert response[0] == pytest.approx(1000 / (1 + 0.01j), rel=1e-6)
 
 
-@pytest.mark.parametrize("name, message", [("model_ac_empty.txt", "no data"), ("model_ac_short.txt", "ends at"),
+@pytest.mark.parametrize("name, message", [("model_ac_empty.txt", "holds 0 rows of data"), ("model_ac_short.txt", "ends at"),
                                            ("model_ac_text.txt", "not numbers"), ("model_ac_columns.txt", "columns"),
                                            ("model_ac_missing.txt", "cannot read")])
 def test_bad_response_file_fails(name, message):

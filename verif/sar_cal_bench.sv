@@ -90,7 +90,7 @@ module sar_cal_bench;
         firings        = 0;
         pulses         = 0;
         early_firings  = 0;
-        wrong_pulses    = 0;
+        wrong_pulses   = 0;
         bad_edges      = 0;
         output_changes = 0;
 
