@@ -75,7 +75,7 @@ def read_code(plot, bits, start, vhigh):
     return code
 
 
-def device_stress(plot, deck_name):
+def device_stress(plot, deck_name, label="chip_cal"):
     instances = Deck(deck_name).flatten(MOS_CELLS | NPN_CELLS)
 
     # Sort the devices, and stop on a cell that the scan cannot rate
@@ -90,7 +90,7 @@ def device_stress(plot, deck_name):
             raise MeasureError(f"{instance.path}: cell {instance.cell} is neither a rated transistor nor a known passive")
     if not mos or not npn:
         raise MeasureError(f"the deck holds {len(mos)} MOS and {len(npn)} npn devices, so the scan has nothing to rate")
-    progress(f"chip_cal: scanning {len(mos)} MOS and {len(npn)} npn devices")
+    progress(f"{label}: scanning {len(mos)} MOS and {len(npn)} npn devices")
 
     cache = {}
 
@@ -123,8 +123,8 @@ def device_stress(plot, deck_name):
             npn_worst = (float(vce[index]), instance.path, "ce", index)
 
     time = plot["time"]
-    for label, (value, path, pair, index) in (("MOS", mos_worst), ("npn", npn_worst)):
-        progress(f"chip_cal: worst {label} {path} v{pair} = {value:.4f} V at {time[index] * 1e9:.2f} ns")
+    for kind, (value, path, pair, index) in (("MOS", mos_worst), ("npn", npn_worst)):
+        progress(f"{label}: worst {kind} {path} v{pair} = {value:.4f} V at {time[index] * 1e9:.2f} ns")
     return mos_worst[0], npn_worst[0]
 
 

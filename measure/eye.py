@@ -16,7 +16,27 @@ def sample(time, values, starts, phases):
     return numpy.interp(starts[None, :] + phases[:, None], time, values)
 
 
+def open_width(margin, best, phases, ui, name):
+    """Span of positive margin around the best phase, in unit intervals, with both edges interpolated."""
+    if margin[best] <= 0:
+        return 0.0
+    left = best
+    while left > 0 and margin[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < len(phases) - 1 and margin[right + 1] > 0:
+        right += 1
+    if left == 0 or right == len(phases) - 1:
+        raise MeasureError(f"the {name} is open at the end of the {SCAN_UI} UI phase scan")
+    step = ui / PHASE_STEPS
+    opens = phases[left] - step * margin[left] / (margin[left] - margin[left - 1])
+    closes = phases[right] + step * margin[right] / (margin[right] - margin[right + 1])
+    return (closes - opens) / ui
+
+
 def eye_figures(time, values, ui, delay, repeats, skip, high, low):
+    if ui <= 0 or high <= low:
+        raise MeasureError("the unit interval must be positive and high above low")
     if not 0 <= skip < repeats:
         raise MeasureError(f"skip {skip} must leave at least one of {repeats} patterns")
     if numpy.any(numpy.diff(time) < 0):
@@ -48,19 +68,12 @@ def eye_figures(time, values, ui, delay, repeats, skip, high, low):
     # Measure the width at the mid-level threshold
     threshold = 0.5 * (one_levels[best].mean() + zero_levels[best].mean())
     margin = numpy.minimum(lowest_one - threshold, threshold - highest_zero)
-    width = 0.0
-    if margin[best] > 0:
-        left = best
-        while left > 0 and margin[left - 1] > 0:
-            left -= 1
-        right = best
-        while right < len(phases) - 1 and margin[right + 1] > 0:
-            right += 1
-        if left == 0 or right == len(phases) - 1:
-            raise MeasureError(f"the eye is open at the end of the {SCAN_UI} UI phase scan")
-        opens = phases[left] - ui / PHASE_STEPS * margin[left] / (margin[left] - margin[left - 1])
-        closes = phases[right] + ui / PHASE_STEPS * margin[right] / (margin[right] - margin[right + 1])
-        width = (closes - opens) / ui
+    width = open_width(margin, best, phases, ui, "eye")
+
+    # Measure the eye about 0 V, where a DC-coupled limiter decides
+    margin_0v = numpy.minimum(lowest_one, -highest_zero)
+    best_0v = int(numpy.argmax(margin_0v))
+    width_0v = open_width(margin_0v, best_0v, phases, ui, "eye about 0 V")
 
     # Take the transimpedance from bits that end a run of three
     index = used[used >= 2]
@@ -73,10 +86,13 @@ def eye_figures(time, values, ui, delay, repeats, skip, high, low):
     transimpedance = swing / (high - low)
 
     progress(f"eye: best phase {phases[best] / ui:.3f} UI after the sent edge, threshold {threshold * 1e3:.3f} mV")
+    progress(f"eye: best phase about 0 V {phases[best_0v] / ui:.3f} UI, margin {margin_0v[best_0v] * 1e3:+.3f} mV")
     return {
         "zt_tran_kohm": transimpedance / 1e3,
         "eye_height_mv": height[best] * 1e3,
         "eye_width_ui": width,
+        "eye_height_0v_mv": 2 * margin_0v[best_0v] * 1e3,
+        "eye_width_0v_ui": width_0v,
     }
 
 
@@ -90,8 +106,6 @@ def main(argv=None):
     parser.add_argument("--high", type=float, required=True)
     parser.add_argument("--low", type=float, required=True)
     args = parser.parse_args(argv)
-    if args.ui <= 0 or args.high <= args.low:
-        raise MeasureError("the unit interval must be positive and high above low")
 
     table = read_columns(args.file, 2)
     progress(f"eye: {len(table)} points from {args.file}")

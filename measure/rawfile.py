@@ -38,7 +38,10 @@ def read_header(file, path):
         key, _, rest = text.partition(":")
         key = key.strip().lower()
         if key == "variables":
-            count = int(header.get("no. variables", "0"))
+            try:
+                count = int(header.get("no. variables", "0"))
+            except ValueError:
+                raise MeasureError(f"{path}: variable count '{header['no. variables']}' is not a number") from None
             for _ in range(count):
                 fields = file.readline().decode("latin-1").split()
                 if len(fields) < 3:

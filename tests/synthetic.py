@@ -6,6 +6,8 @@ import sys
 
 import numpy
 
+from measure.prbs import sent_bits
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -45,3 +47,17 @@ def figures(stdout):
         name, _, value = line.partition(" = ")
         values[name.strip()] = float(value)
     return values
+
+
+def prbs7_levels(time, delay, ui, repeats, latency, edge, rise_delay=0.0):
+    """The sent PRBS7 pattern as 0 and 1 with linear edges that start a latency after each change, rising ones later by rise_delay."""
+    starts, bits = sent_bits(delay, ui, repeats)
+    points = [(0.0, 0.0)]
+    previous = 0
+    for start, bit in zip(starts, bits):
+        if bit != previous:
+            begin = start + latency + (rise_delay if bit else 0.0)
+            points += [(begin, previous), (begin + edge, bit)]
+            previous = bit
+    times, levels = zip(*points)
+    return numpy.interp(time, times, levels)

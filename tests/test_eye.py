@@ -6,7 +6,7 @@ import pytest
 from measure import MeasureError
 from measure.eye import eye_figures
 from measure.prbs import sent_bits
-from synthetic import figures, run_module, write_table
+from synthetic import figures, prbs7_levels, run_module, write_table
 
 UI = 400e-12
 DELAY = 5e-9
@@ -14,24 +14,17 @@ REPEATS = 3
 CURRENT = 20e-6
 
 
-def nrz(time, latency, edge, rise_delay=0.0):
-    # Linear edges that start a latency after each sent change, rising ones later by rise_delay
-    starts, bits = sent_bits(DELAY, UI, REPEATS)
-    points = [(0.0, 0.0)]
-    previous = 0
-    for start, bit in zip(starts, bits):
-        if bit != previous:
-            begin = start + latency + (rise_delay if bit else 0.0)
-            points += [(begin, previous), (begin + edge, bit)]
-            previous = bit
-    times, levels = zip(*points)
-    return numpy.interp(time, times, levels)
-
-
 def record(latency=0.3 * UI, edge=0.1 * UI, rise_delay=0.0, main=24e-3, post=0.0, end=None):
     time = numpy.arange(0.0, (end or DELAY + REPEATS * 127 * UI) + 1e-15, 2e-12)
-    values = main * nrz(time, latency, edge, rise_delay) + post * nrz(time - UI, latency, edge, rise_delay)
-    return time, values
+    levels = prbs7_levels(time, DELAY, UI, REPEATS, latency, edge, rise_delay)
+    delayed = prbs7_levels(time - UI, DELAY, UI, REPEATS, latency, edge, rise_delay)
+    return time, main * levels + post * delayed
+
+
+def offset_record(zero, one, **shape):
+    # Put the '0' and the '1' at the given levels
+    time, values = record(main=one - zero, **shape)
+    return time, values + zero
 
 
 def measure(time, values, skip=1):
@@ -85,6 +78,54 @@ def test_one_bad_bit_sets_the_height(pattern, bit, shift):
     assert measure(time, values)["eye_height_mv"] == pytest.approx(21.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("zero, one, width", [(-3e-3, 9e-3, 0.85), (-9e-3, 3e-3, 0.65)])
+def test_eye_about_0v_takes_the_nearer_level(zero, one, width):
+    # Rising edges 0.25 UI late and 0.2 UI long cross 0 V at a quarter or three quarters of their swing
+    result = measure(*offset_record(zero, one, edge=0.2 * UI, rise_delay=0.25 * UI))
+    assert result["eye_height_0v_mv"] == pytest.approx(6.0, rel=1e-3)
+    assert result["eye_width_0v_ui"] == pytest.approx(width, abs=0.005)
+    assert result["eye_height_mv"] == pytest.approx(12.0, rel=1e-3)
+    assert result["eye_width_ui"] == pytest.approx(0.75, abs=0.005)
+
+
+def test_width_about_0v_is_taken_around_its_own_best_phase():
+    # A bit-rate tone lifts every level by 4 mV in the first half of each bit. The height stays, but the eye about 0 V opens only in the second half.
+    time, values = offset_record(-3e-3, 9e-3)
+    values = values + 4e-3 * (((time - DELAY - 0.3 * UI) / UI) % 1 < 0.5)
+    result = measure(time, values)
+    assert result["eye_height_mv"] == pytest.approx(12.0, rel=1e-3)
+    assert result["eye_height_0v_mv"] == pytest.approx(6.0, rel=1e-3)
+    assert result["eye_width_0v_ui"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("bit, shift, height", [(1, -6e-3, 16.0), (0, 6e-3, 8.0)])
+def test_one_bad_bit_sets_the_height_about_0v(bit, shift, height):
+    # Levels of -10 mV and +14 mV, with one '1' moved down to 8 mV or one '0' up to -4 mV
+    time, values = offset_record(-10e-3, 14e-3)
+    starts, bits = sent_bits(DELAY, UI, REPEATS)
+    index = next(k for k in range(2 * 127 + 20, len(bits)) if bits[k] == bit)
+    start = starts[index] + 0.3 * UI
+    values = values + shift * ((time >= start) & (time <= start + 1.1 * UI))
+    result = measure(time, values)
+    assert result["eye_height_0v_mv"] == pytest.approx(height, rel=1e-3)
+    assert result["eye_height_mv"] == pytest.approx(18.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("zero, one", [(2e-3, 26e-3), (-26e-3, -2e-3)])
+def test_eye_shut_about_0v(zero, one):
+    result = measure(*offset_record(zero, one))
+    assert result["eye_height_0v_mv"] == pytest.approx(-4.0, rel=1e-3)
+    assert result["eye_width_0v_ui"] == 0
+    assert result["eye_height_mv"] == pytest.approx(24.0, rel=1e-3)
+    assert result["eye_width_ui"] == pytest.approx(1.0, abs=0.005)
+
+
+def test_eye_about_0v_open_at_the_scan_end_fails():
+    # The mid-level span ends at 2.98 UI and the span about 0 V at 3.03 UI
+    with pytest.raises(MeasureError, match="eye about 0 V is open at the end of the 3 UI phase scan"):
+        measure(*offset_record(-3e-3, 9e-3, latency=1.88 * UI, edge=0.2 * UI, rise_delay=0.25 * UI))
+
+
 def test_skipped_pattern_is_ignored():
     time, values = record()
     values = values + 50e-3 * ((time > 20e-9) & (time < 21e-9))
@@ -116,9 +157,14 @@ def test_script_prints_the_eye(tmp_path):
     result = run_module("measure.eye", arguments, tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
+    assert list(printed) == ["zt_tran_kohm", "eye_height_mv", "eye_width_ui", "eye_height_0v_mv", "eye_width_0v_ui"]
     assert printed["eye_height_mv"] == pytest.approx(20.0, rel=1e-3)
     assert printed["zt_tran_kohm"] == pytest.approx(1.4, rel=1e-3)
     assert printed["eye_width_ui"] > 0.9
+
+    # Zeros after a one sit at 4 mV, so the eye is shut about 0 V
+    assert printed["eye_height_0v_mv"] == pytest.approx(-8.0, rel=1e-3)
+    assert printed["eye_width_0v_ui"] == 0
 
 
 def test_script_fails_on_one_column(tmp_path):

@@ -76,3 +76,10 @@ def test_declared_points_beyond_data_fail(tmp_path):
     write_raw(tmp_path / "short.raw", {"time": [0, 1e-9], "v(a)": [0, 1]}, points=3)
     with pytest.raises(MeasureError, match="data ends"):
         read_plots(str(tmp_path / "short.raw"))
+
+
+def test_variable_count_that_is_no_number_fails(tmp_path):
+    path = tmp_path / "word.raw"
+    path.write_bytes(b"Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: two\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\nBinary:\n")
+    with pytest.raises(MeasureError, match="variable count 'two' is not a number"):
+        read_plots(str(path))
