@@ -1,5 +1,7 @@
 Receiver transimpedance, ac
 .include $ROOT/circuits/tia_analog.spice
+.include $ROOT/circuits/saccade_rx.spice
+.include $ROOT/benches/logic_held.spice
 .param cpd=600f
 
 * Supplies and bias
@@ -12,18 +14,13 @@ ipd pd 0 dc 0 ac 1
 cpd pd 0 {cpd}
 rbond pd iin 10
 
-* Logic held at mid-code, clock stopped
-vd5 d5 0 {vddd-0.1}
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
+* Logic held at mid-code, the loop held, clock stopped
+.param code=32 done=0
 vclk clk 0 0
 vrst rst_n 0 0
-ven cmp_en 0 0
 
-xdut iin iin inr inr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
+xdut iin outp outn rssi cal_done clk rst_n ibias vdda vddd 0 saccade_rx
+rrssi rssi 0 5k
 rload outp outn 100
 
 .control

@@ -1,5 +1,6 @@
 Whole receiver, power-up offset trim
 .include $ROOT/circuits/tia_analog.spice
+.include $ROOT/circuits/saccade_rx.spice
 .include $ROOT/circuits/sar_cal_cosim.spice
 .param cpd=600f
 
@@ -18,8 +19,8 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 0 200n 0 200.05n {vddd})
 rrst rsts rst_n 50
 
-xlogic clk_buf rst_n_buf cmp d0 d1 d2 d3 d4 d5 cmp_en cal_done sar_cal_cosim
-xdut iin iin inr inr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
+xdut iin outp outn rssi cal_done clk rst_n ibias vdda vddd 0 saccade_rx
+rrssi rssi 0 5k
 rload outp outn 100
 
 .control

@@ -21,6 +21,7 @@ vd0 d0 0 0
 vclk clk 0 0
 vrst rst_n 0 0
 ven cmp_en 0 0
+vdone cal_done 0 0
 
 * Probes between Rf and the base, main and replica
 vprobe fb iin dc 0 ac 1
@@ -28,7 +29,8 @@ iprobe 0 iin dc 0 ac 0
 vprober fbr inr dc 0 ac 1
 iprober 0 inr dc 0 ac 0
 
-xdut iin fb inr fbr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog
+xdut iin fb inr fbr vc vc outp outn rssi ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp cal_done vdda vddd 0 tia_analog
+rrssi rssi 0 5k
 rload outp outn 100
 
 .control

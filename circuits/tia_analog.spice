@@ -1,5 +1,5 @@
 * Receiver analog top
-.subckt tia_analog iin fb inr fbr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd vss
+.subckt tia_analog iin fb inr fbr vc vcg outp outn rssi ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp cal_done vdda vddd vss
 
 * Bias and rails
 xbias ibias vdda vddd vss vddl vgp vnb vpb bias
@@ -33,4 +33,7 @@ xwoutn outn vss cparasitic c=60f
 xpre outp outn cpp cpn vdda vddl vnb vpb vss cmp_preamp
 xgate clk_buf cmp_en gclk vddl vss clkgate
 xlatch cpp cpn gclk cmp cmpb vddl vss strongarm
+
+* Rejection of the average photocurrent
+xdcr outp outn iin out1 outr rssi cal_done vc vcg vpb vnb vdda vddl vss dcr
 .ends tia_analog

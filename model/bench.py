@@ -23,6 +23,7 @@ from model.stage import fit_stage
 from scripts.spicerun import find_errors
 
 ROOT = Path(__file__).resolve().parent.parent
+TOP = tuple(str(ROOT / name) for name in ("circuits/tia_analog.spice", "circuits/saccade_rx.spice", "benches/logic_held.spice"))
 MINUTES = 5
 NOISE_BAND = (10e6, 1.4e9)
 NOISE_FIT_BAND = (1e6, 3e9)
@@ -47,7 +48,7 @@ def settings():
             raise ModelError(f"{name} names no file: {os.environ[name]}")
     return {"folder": Path(os.environ["SIGNOFF_DIR"]).resolve(), "corner": os.environ["SIGNOFF_CORNER"],
             "seed": os.environ.get("SIGNOFF_SEED", ""), "vddd": float(os.environ["SIGNOFF_VDDD"]),
-            "files": decks.Files(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], str(ROOT / "circuits" / "tia_analog.spice"))}
+            "files": decks.Files(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TOP)}
 
 
 def simulate(folder, name, text):
@@ -160,7 +161,7 @@ def run_model(setup):
     output_levels = read_values(folder / "outbuf_op.txt", ["v(outp)", "v(outn)"])
     simulate(folder, "comparator", decks.comparator(files, 0.5 * (output_levels["v(outp)"] + output_levels["v(outn)"])))
     simulate(folder, "dac", decks.dac(files, high, levels["v(iin)"], levels["v(inr)"]))
-    simulate(folder, "reference", decks.reference(files, high))
+    simulate(folder, "reference", decks.reference(files))
 
     # Fit each block on its own
     stage, stage_worst, stage_bandwidths = fit_gain_stage(folder)

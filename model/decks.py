@@ -14,7 +14,7 @@ CPD = (600e-15, 1.2e-12)
 class Files:
     header: str
     netlist: str
-    top: str
+    top: tuple
 
 
 def sweep(kind):
@@ -25,7 +25,7 @@ def sweep(kind):
 def opening(title, files, top=False):
     lines = [title, f".include {files.header}", f".include {files.netlist}"]
     if top:
-        lines.append(f".include {files.top}")
+        lines += [f".include {path}" for path in files.top]
     return lines + ["", "* Supplies and bias", "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "iib vdda ibias 100u"]
 
 
@@ -49,7 +49,7 @@ def output_load(comparator=True):
 
 
 def stage(files, high):
-    """Gain stage with its coil, bias and DAC, loaded by the post-amplifier."""
+    """Gain stage with its coil, bias, DAC and held rejection loop, loaded by the post-amplifier."""
     lines = opening("Model: gain stage", files) + bias() + [
         "",
         "* Photodiode through its bond, and a probe current into the output",
@@ -68,6 +68,11 @@ def stage(files, high):
         "* DAC at mid-code on both inputs",
         *logic(0b100000, high),
         "xdac d0 d1 d2 d3 d4 d5 iin inr vnb vddl 0 idac",
+        "",
+        "* Rejection loop held by cal_done low, as in the ac bench",
+        "vdone cal_done 0 0",
+        "xdcr outp outn iin out1 outr rssi cal_done vc vc vpb vnb vdda vddl 0 dcr",
+        "rrssi rssi 0 5k",
         "",
         "* Reference, post-amplifier and its load",
         "xlpf outr ref 0 ref_lpf",
@@ -211,7 +216,7 @@ def dac(files, high, iin, inr):
     return "\n".join(lines) + "\n"
 
 
-def reference(files, high):
+def reference(files):
     """The whole analog top at 600 fF, as the ac bench feeds it."""
     lines = opening("Model: reference, the analog top", files, top=True) + [
         "",
@@ -220,13 +225,13 @@ def reference(files, high):
         f"cpd pd 0 {CPD[0]:g}",
         "rbond pd iin 10",
         "",
-        "* Logic held at mid-code, clock stopped",
-        *logic(0b100000, high),
+        "* Logic held at mid-code, the loop held, clock stopped",
+        ".param code=32 done=0",
         "vclk clk 0 0",
         "vrst rst_n 0 0",
-        "ven cmp_en 0 0",
         "",
-        "xdut iin iin inr inr outp outn ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp vdda vddd 0 tia_analog",
+        "xdut iin outp outn rssi cal_done clk rst_n ibias vdda vddd 0 saccade_rx",
+        "rrssi rssi 0 5k",
         "rload outp outn 100",
         "",
         ".control",

@@ -191,6 +191,7 @@ class Record:
         self.typical = config.corners["tt"]
         self.files = config.cell_files(drawn=False)
         self.top_path = config.root / "circuits" / "tia_analog.spice"
+        self.product_path = config.root / "circuits" / "saccade_rx.spice"
         self.steps = 0
 
     def variant(self, name, rf_length=None, load=None, short=None):
@@ -237,19 +238,38 @@ class Record:
         return figures
 
     def deck_instances(self):
+        # Skip the included subcircuits, whose lines the deck body holds in place
         body = spicerun.deck_body(self.config.root / self.config.benches["ac"]["deck"], self.config.root)
-        return [Instance(line) for line in body if line.strip()[:1].lower() in ("x", "v")]
+        found, depth = [], 0
+        for line in body:
+            keyword = line.strip().split()[0].lower() if line.strip() else ""
+            if keyword == ".subckt":
+                depth += 1
+            elif keyword == ".ends":
+                depth -= 1
+            elif depth == 0 and keyword[:1] in ("x", "v"):
+                found.append(Instance(line))
+        return found
+
+    def analog(self):
+        """Path of the tia_analog instance held by the ac bench's saccade_rx, and the deck's net on each of its ports."""
+        found = [item for item in self.deck_instances() if item.name[0] == "x" and item.cell == "saccade_rx"]
+        if len(found) != 1:
+            raise RunError(f"the ac bench has {len(found)} instances of saccade_rx, expected one")
+        product = Subcircuit(self.product_path, "saccade_rx")
+        inner = product.find(lambda item: item.cell == "tia_analog", "tia_analog")
+        ports = Subcircuit(self.top_path, "tia_analog").ports
+        if len(found[0].nodes) != len(product.ports) or len(inner.nodes) != len(ports):
+            raise RunError("the ac bench, saccade_rx and tia_analog disagree on their port counts")
+        outside = dict(zip(product.ports, found[0].nodes))
+        nets = {port: outside.get(net, f"{found[0].name}.{net}") for port, net in zip(ports, inner.nodes)}
+        return f"{found[0].name}.{inner.name}", nets
 
     def dut(self):
-        found = [item.name for item in self.deck_instances() if item.name[0] == "x" and item.cell == "tia_analog"]
-        if len(found) != 1:
-            raise RunError(f"the ac bench has {len(found)} instances of tia_analog, expected one")
-        return found[0]
+        return self.analog()[0]
 
     def supply(self):
-        ports = Subcircuit(self.top_path, "tia_analog").ports
-        instance = next(item for item in self.deck_instances() if item.name == self.dut())
-        return dict(zip(ports, instance.nodes))["vdda"]
+        return self.analog()[1]["vdda"]
 
     def zt_10meg(self, swap, folder):
         extra = ["meas ac zt_10meg find zt at=10e6"]

@@ -1,11 +1,13 @@
 # Runner, crossings and load record
 
 import math
+import os
 
 import pytest
 
 from scripts import crossings, load_record, spicerun
 from scripts.spicerun import RunError
+from synthetic import CASES
 
 LOG = """
 Circuit: * ac at tt
@@ -254,6 +256,33 @@ def test_shorted_copy(tmp_path):
     load_record.shorted_top(top, core, 46.3, 0.2)
     assert "xcoilshort vdda sp vss rppd w=46.3u l=0.2u" in top.text()
     assert "ls_coil" not in top.text()
+
+
+# The analog top in the ac bench
+
+def test_record_finds_the_analog_top_inside_saccade_rx(tmp_path):
+    record = load_record.Record(spicerun.Config(), tmp_path, 1)
+    assert record.dut() == "xdut.xana"
+    assert record.supply() == "vdda"
+    names = [item.name for item in record.deck_instances()]
+    assert "xdut" in names and "xana" not in names and "vd5" not in names
+
+
+def test_record_follows_the_supply_through_saccade_rx(tmp_path):
+    record = load_record.Record(spicerun.Config(), tmp_path, 1)
+    record.product_path = os.path.join(CASES, "record_saccade_rx_filtered.spice")
+    assert record.dut() == "xdut.xana"
+    assert record.supply() == "xdut.vdda_filtered"
+
+
+def test_record_takes_no_instance_from_an_included_subcircuit(tmp_path):
+    # The deck includes saccade_rx, whose xana is a tia_analog, but instantiates tia_analog itself
+    config = spicerun.Config()
+    config.benches = dict(config.benches, ac={"name": "ac", "deck": os.path.join(CASES, "record_ac_analog_only.sp")})
+    record = load_record.Record(config, tmp_path, 1)
+    assert [item.name for item in record.deck_instances()] == ["vdda", "vddd", "vclk", "vrst", "xlogic", "xdut"]
+    with pytest.raises(RunError, match="0 instances of saccade_rx"):
+        record.dut()
 
 
 def test_coil_resistance(tmp_path):
