@@ -1,0 +1,37 @@
+Whole receiver under light, PRBS7 eye about 0 V
+.include $ROOT/circuits/tia_analog.spice
+.include $ROOT/circuits/saccade_rx.spice
+.include $ROOT/benches/logic_held.spice
+.param cpd=600f ihigh=20u
+
+* Supplies and bias
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iib vdda ibias 100u
+
+* Photodiode through its bond, PRBS7 of 0 to ihigh
+* The pattern starts from its average, so the operating point puts the rejection loop where the light leaves it.
+.include $ROOT/benches/prbs7_unit.inc
+gpd pd 0 prbs 0 {ihigh}
+cpd pd 0 {cpd}
+rbond pd iin 10
+vlevel level 0 {ihigh}
+
+* Logic held at mid-code with the trim done, so the rejection loop runs
+.param code=32 done=1
+vclk clk 0 0
+vrst rst_n 0 0
+
+xdut iin outp outn rssi cal_done clk rst_n ibias vdda vddd 0 saccade_rx
+rrssi rssi 0 5k
+rload outp outn 100
+
+* Factor with KLU, as chip_eye does
+.option klu
+
+.control
+set filetype=binary
+tran 2p 157.4n 0 5p
+write chip_bright.raw
+.endc
+.end
