@@ -1,7 +1,7 @@
 saccade-rx datasheet
 ====================
 
-saccade-rx is a 2.5 Gb/s optical-receiver transimpedance front end for IHP SG13G2. It takes the current of an external photodiode of 600 fF to 1.2 pF and drives a differential voltage into a 100 ohm load. At power-up it trims its own output offset, and it raises cal_done when the trim is complete. You supply 1.5 V for the analog blocks, 1.2 V for the latch, the DAC switches and the logic, a bias current of 100 uA, a 100 MHz clock and an active-low reset.
+saccade-rx is a 2.5 Gb/s optical-receiver transimpedance front end for IHP SG13G2. It takes the current of an external photodiode of 600 fF to 1.2 pF and drives a differential voltage into a 100 ohm load. At power-up it trims its own output offset, and it raises cal_done when the trim is complete. From then on a rejection loop removes the average photocurrent, so the eye stays centred on 0 V differential from the dark up to 0.5 mA of average light, and the pin rssi reports a tenth of that current. You supply 1.5 V for the analog blocks, 1.2 V for the latch, the DAC switches and the logic, a bias current of 100 uA, a 100 MHz clock and an active-low reset.
 
 The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its load is an sg13_lv PMOS current source with a 2 nH coil in its source and an rppd across it. The PMOS presents the coil multiplied by about 1 + gm R, so the small coil peaks the response as a much larger one would (inductance-enhanced active shunt peaking, after Oh and Lee, "An Inductance Enhancement Technique and Its Application to a Shunt-Peaked 2.5 Gb/s Transimpedance Amplifier Design", section III). A replica of the stage, low-passed near 10 MHz, gives the reference against which the signal is made differential. A post-amplifier and emitter followers drive the outputs.
 
@@ -18,11 +18,15 @@ Ports
    * - iin
      - input
      - vdda
-     - Photodiode current. Connect the photodiode's anode through its bond (the benches use 10 ohm). The input sits near 0.9 to 1.1 V.
+     - Photodiode current, drawn out of iin. Connect the photodiode's cathode to iin through its bond (the benches use 10 ohm) and its anode to vss or to a negative bias. The input sits near 0.8 to 0.9 V. A photodiode the other way round pushes current into iin, inverts the output and defeats the rejection loop, which can only source the light's average.
    * - outp, outn
      - output
      - vdda
      - Differential output into 100 ohm. Light drives outp above outn.
+   * - rssi
+     - output
+     - vdda
+     - Received signal strength. A current of one tenth of the average photocurrent flows out of rssi. Load it with 5 kohm to vss (0.25 V at 0.5 mA of light) and keep it between 0 and 0.6 V. It carries no current in the dark and while cal_done is low.
    * - cal_done
      - output
      - vddl
@@ -86,6 +90,17 @@ After release the logic synchronises rst_n in two clock cycles and waits eight m
 
 .. image:: plots/trim_tt.png
 
+Bright inputs
+-------------
+
+The front end is DC-coupled from the photodiode to the outputs. Without correction the average photocurrent would appear at the outputs, and a limiting amplifier that decides at 0 V differential would read every bit as '1'. An error amplifier therefore integrates outp minus outn through a low-pass near 5 MHz and drives a cascoded PMOS source into iin that supplies the average photocurrent. A small NMOS sink on the same loop draws current from iin when the output sits below 0 V, with the range of the trim DAC, so a trim made under light (which pins the code at an end) is corrected once the light falls. The loop holds the output's average at its own offset, a few mV.
+
+The loop is held while cal_done is low, so the trim decides as before, and it starts from rest when cal_done rises. Keep the photodiode dark from the release of rst_n until cal_done rises. With the loop running, the signal path is a high-pass whose corner rises with the average light, to under 1 MHz at 0.5 mA. At 10 uA of light the corner is near 0.1 MHz, so the loop needs about 10 us to settle after a step of average light. The rejection covers 0 to 0.5 mA of average photocurrent at every corner.
+
+Two clamps protect the stage from light that the loop has not yet cancelled, during the supply ramp, a reset or the trim. An npn follower holds iin above about 0.3 V, and a sense PMOS with an npn sink holds out1 within about 0.4 V of the replica's output. Neither conducts with the loop settled at 0 to 200 uA.
+
+The eye about 0 V is the opening at a fixed threshold of 0 V differential: twice the smaller of the least '1' and minus the greatest '0' at the best phase, and the share of the unit interval over which every '1' stays above 0 V and every '0' below it. Its rows, the transimpedance, bandwidth and low-frequency corner under light, the loop's phase margin, the noise with 10 uA of light, the dark offset with the DAC at either end, the rssi error and the stress under light are in the table below.
+
 Performance
 -----------
 
@@ -125,7 +140,7 @@ The sensitivity curve is from the model. It adds the output noise from .noise to
 Layout
 ------
 
-The gain stage, its load transistors, its feedback resistors and the replica are drawn in one cell, tia_core, with matched devices side by side. The coil, the bias, the post-amplifier, the DAC, the comparator and the logic are not drawn.
+The gain stage, its load transistors, its feedback resistors and the replica are drawn in one cell, tia_core, with matched devices side by side. The coil, the bias, the post-amplifier, the DAC, the comparator, the rejection loop and the logic are not drawn.
 
 .. image:: plots/tia_core_layout.png
 

@@ -68,3 +68,16 @@ Benches
 **chip_eye at ss_hot spent its time factoring.** The run took over 15 minutes at ss_hot against under 3 at tt, with the same number of time points and Newton iterations. Almost all of the extra time went into factoring the matrix, with 82753 fill-ins against 22069 at tt (first 20 ns run alone on one thread). At 85 C the operating point's first Newton pass goes wild, and Sparse orders the matrix during it. The count then swung from 5k to 500k with small changes such as the held state of the decision latch. It stayed near 6k to 20k with the preamp's self-heating turned off or with a looser pivot threshold, so the threshold appears to reject pivots of the 384 self-heated preamp units and eliminate their shared nodes early. The bench now factors with KLU, which orders by the matrix's structure, and chip_eye at ss_hot finishes in 3 min 11 s.
 
 **Shorted dummies failed the noise check.** The noise bench's post script requires every rppd instance to make noise, so that a resistor model without noise cannot pass unseen. The drawn core's dummy segments have both ends on one net and carry no current, and every extracted noise run failed. The check now leaves out instances whose two ends are one node, and it says how many it left out.
+
+Rejection loop
+--------------
+
+**The error amplifier's gain left the dark offset near the limit.** The single-stage error amplifier has a DC gain near 100 in weak inversion, and lengthening its mirrors from 8 to 16 um did not raise it (operating points of the amplifier alone, ss_hot, schematic). In the first cut Mdn turned on only once Mu had fully left saturation, so w1 had to travel about 0.25 V from the point where Mdc turns off, and the amplifier's output source ran into triode near the top of that range. The dark offset with the DAC at code 0 reached -7.6 mV at ss_hot. Mdn now mirrors the shortfall 32 times, Mu has 50 mV in its source resistor so that Mdn turns on closer to Mdc, and the amplifier's PMOS output devices are 4/4 um, which keeps them saturated with w1 up to 0.85 V at ss_hot (dcr_range, signoff sim at tt, schematic, 2.5 mV at code 0).
+
+**The loop rang at 0.5 mA.** The first loop had a 5 uA level shift into the 3 pF of Mdc's gates and 8 um long mirrors, which put two poles near 2 MHz against a unity gain of 1.3 to 1.6 MHz at 0.5 mA. Its phase margin was -8 deg at tt and -17 deg at ff_cold, with 17 dB of low-frequency peaking (Tian probe at Mdc's gate, schematic). The level shift now carries 25 uA, the mirrors are shorter, and the integrator is 39 pF, so the margin is at least 70 deg and f_low at most 0.83 MHz at ff_cold (dcr_loop and ac_bright, signoff sim at ff_cold).
+
+**The hold point let Mdc source current.** The hold reference's resistor was first twice its intended value, so w1 was held with Mdc's gate 0.3 V below vdda. Mdc then sourced 20 to 40 uA while the loop was held, the outputs sat 39 to 57 mV low, and the ac bench fell to 59.8 dBohm with 6.3 pA/rtHz at tt (signoff sim, ac and noise at tt). The hold point is now 0.15 V below vdda, where Mdc passes under 0.1 uA and Mu is still saturated, so Mdn stays off too.
+
+**The integrator dragged w1 above vddl during the ramp.** With the whole 39 pF referred to vdda, w1 followed the 100 ns supply ramp up to 1.49 V, which the hold reference could not sink. The amplifier's NMOS output saw 1.489 V from drain to bulk, Mf was cut off so Mdn sank its full current, and the trim ended at code 0 with 53 mV of offset (chip_cal at tt, nominal sample). Half of the integrator is now referred to vss, so w1 follows half of vdda through the ramp, close to its hold point.
+
+**The input clamp's base lagged the ramp.** Biased from a 10 uA chain on vpb, the iin clamp's base was still low while the bias current ramped, and 0.5 to 1 mA of light pulled iin to -0.26 to -0.6 V in the ramp and to 0.17 to 0.31 V afterwards (transient of the analog top under DC light, loop held, schematic). The base now comes from a divider at 0.82 of vdda with a capacitor, so it follows the ramp, and iin stays near 0.3 V or more with 1 mA drawn after the ramp.
