@@ -61,3 +61,13 @@ def prbs7_levels(time, delay, ui, repeats, latency, edge, rise_delay=0.0):
             previous = bit
     times, levels = zip(*points)
     return numpy.interp(time, times, levels)
+
+
+def add_scan_nodes(record, time, supply):
+    """The node voltages of the stress scan's test deck, tests/cases/stress_deck.sp."""
+    record["v(vdd)"] = supply
+    record["v(in)"] = numpy.full_like(time, 0.5)
+    record["v(xdut.mid)"] = numpy.full_like(time, 0.7)
+    record["v(vdd_global)"] = numpy.full_like(time, 1.4)
+    record["v(out)"] = numpy.full_like(time, 0.2)
+    return record

@@ -6,7 +6,7 @@ import shutil
 import numpy
 import pytest
 
-from synthetic import CASES, figures, prbs7_levels, run_module, write_raw
+from synthetic import CASES, add_scan_nodes, figures, prbs7_levels, run_module, write_raw
 
 UI = 400e-12
 DELAY = 5e-9
@@ -25,12 +25,7 @@ def bright_record(zero=-3e-3, one=9e-3):
     record = {"time": TIME, "v(outp)": 0.9 + difference / 2, "v(outn)": 0.9 - difference / 2}
 
     # Add the device nodes of the scan case
-    record["v(vdd)"] = numpy.clip(TIME / 20e-9, 0, 1) * 1.2
-    record["v(in)"] = numpy.full_like(TIME, 0.5)
-    record["v(xdut.mid)"] = numpy.full_like(TIME, 0.7)
-    record["v(vdd_global)"] = numpy.full_like(TIME, 1.4)
-    record["v(out)"] = numpy.full_like(TIME, 0.2)
-    return record
+    return add_scan_nodes(record, TIME, numpy.clip(TIME / 20e-9, 0, 1) * 1.2)
 
 
 def run_case(folder, record, arguments=ARGUMENTS):

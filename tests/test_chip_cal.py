@@ -6,7 +6,7 @@ import shutil
 import numpy
 import pytest
 
-from synthetic import CASES, figures, run_module, write_raw
+from synthetic import CASES, add_scan_nodes, figures, run_module, write_raw
 
 DECK = os.path.join(CASES, "stress_deck.sp")
 TIME = numpy.arange(0.0, 1.1e-6 + 1e-15, 0.5e-9)
@@ -43,12 +43,7 @@ def calibration_record():
     record["v(xdut.gclk)"] = clock
 
     # Device nodes of the scan case
-    record["v(vdd)"] = step(0, 0.0, 1.2, rise=100e-9)
-    record["v(in)"] = numpy.full_like(TIME, 0.5)
-    record["v(xdut.mid)"] = numpy.full_like(TIME, 0.7)
-    record["v(vdd_global)"] = numpy.full_like(TIME, 1.4)
-    record["v(out)"] = numpy.full_like(TIME, 0.2)
-    return record
+    return add_scan_nodes(record, TIME, step(0, 0.0, 1.2, rise=100e-9))
 
 
 def run_case(folder, record, arguments=ARGUMENTS):
