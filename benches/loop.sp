@@ -1,5 +1,6 @@
 Shunt-feedback loop gain, Tian probe
 .include $ROOT/circuits/tia_analog.spice
+.include $ROOT/benches/logic_held.spice
 .param cpd=600f
 
 * Supplies and bias
@@ -11,17 +12,11 @@ iib vdda ibias 100u
 cpd pd 0 {cpd}
 rbond pd iin 10
 
-* Logic held at mid-code, clock stopped
-vd5 d5 0 {vddd-0.1}
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
+* Logic held at mid-code, the rejection loop held, clock stopped
+.param code=32 done=0
 vclk clk 0 0
 vrst rst_n 0 0
-ven cmp_en 0 0
-vdone cal_done 0 0
+xlogic clk_buf rst_n_buf cmp d0 d1 d2 d3 d4 d5 cmp_en cal_done sar_cal_cosim
 
 * Probes between Rf and the base, main and replica
 vprobe fb iin dc 0 ac 1
