@@ -110,12 +110,65 @@ The plan was reviewed before design work by readers who had only the requirement
      - chip_cal with five mismatch samples at every corner; the model's DAC fit (row dac_weights) and the planted fault of a group one unit short
      - final offset 2.65 mV at most, codes 24 to 34 over 20 samples; group weight error 0.016 LSB at most, 1.0 LSB with the fault
 
+   * - R20
+     - Serious
+     - tt, 0 to 20 uA: the eye sits at +2.2 to +32.6 mV, so a decision at 0 V reads every bit as '1'
+     - The rejection loop dcr, with eye figures about 0 V beside the threshold-free ones
+     - chip_bright at every corner, PRBS7 of 0 to 20 uA and 0 to 200 uA, loop settled from the operating point; rows eye_height_0v and eye_width_0v
+     - 29.0 mV and 0.987 UI at worst for 0 to 20 uA (ss_hot), 110.8 mV and 0.947 UI at worst for 0 to 200 uA (ss_hot and ss_cold)
+   * - R23
+     - Minor
+     - the analog top exposes fb, inr and fbr, so every deck must close the loops itself
+     - Product top saccade_rx with the specified ports and rssi, holding the logic as sar_cal_cosim (d_cosim, or the held stand-in benches/logic_held.spice)
+     - every whole-circuit bench instantiates saccade_rx; loop and dcr_loop instantiate tia_analog to reach their breaks, and core, cmp_offset and the model's block decks instantiate blocks
+     - read from the decks; no figure
+   * - R26
+     - Serious
+     - 1 mA drawn with the loop held: out1 reaches 1.51 to 1.58 V and iin falls below ground
+     - An npn follower on iin with its base at 0.82 of vdda, and a sense PMOS against the replica's output driving an npn sink on out1
+     - chip_cal_light (0.5 mA from the start of the ramp) at ff_cold and ss_hot, chip_bright at every corner; rows mos_stress_light, npn_stress_light, mos_stress_bright, npn_stress_bright
+     - chip_cal_light 1.315 V on a MOS (the latch input at the end of the ramp, see Open findings) and 1.443 V on Q1 at ff_cold; chip_bright 1.251 V and 1.358 V at ff_cold. The records with 1 mA are not built yet
+   * - R27
+     - Serious
+     - an integrator that holds Mdc off near vdda puts 1.35 to 1.58 V on the NMOS that pull it down
+     - Only PMOS devices touch Mdc's gate. The integrator sits in the 1.2 V domain, and a PMOS follower in its own well, returning to vss through a diode, lifts it to the gate. The hold parks the integrator at a replica's hold point through a PMOS switch
+     - the stress scan of chip_cal, chip_cal_light and chip_bright covers every dcr device
+     - chip_cal 1.299 V at worst over 20 samples (ff_cold sample 1, not a dcr device). The worst dcr MOS is the hold switch at 1.271 V in chip_cal at ff_cold sample 1 and the cascode of Mdc at 1.278 V in chip_cal_light at ff_cold (read from those runs' waveforms)
+   * - R28
+     - Serious
+     - in the dark the 1:10 copy holds 1.42 to 1.58 V with rssi at 0 V
+     - A PMOS cascode with its gate at the cascode bias, in its own well on its source
+     - chip_cal (rssi into 5 kohm in the dark) and the rssi bench
+     - not a worst device in any run; rssi_err 9.39 percent at worst over five samples at ss_hot. The operating point with rssi shorted was not run
+   * - R29
+     - Serious
+     - a trim under light pins the code at an end, and a source-only loop cannot lift the output when the light falls
+     - Mdn, which sinks 32 times the shortfall of the follower's current once Mdc is off
+     - dcr_range, DAC at codes 0 and 63 in the dark with the loop running, row dcr_offset; the planted fault of swapped error amplifier inputs
+     - 4.15 mV at worst (ss_hot, code 0); with the inputs swapped, 55 to 59 mV and the fault is caught
+   * - R30
+     - Serious
+     - the residual offset alone costs 0.68 uA of photocurrent per mV at ss_hot
+     - rssi held to 10 percent, or 0.2 uA of rssi, whichever is larger
+     - rssi bench, trim by operating points in the dark as the logic decides, then 10 uA to 0.5 mA, five samples at ss_hot, row rssi_err
+     - 1.17 to 9.39 percent over the five samples, the worst at 10 uA. The trim in this bench has no comparator offset
+   * - R31
+     - Serious
+     - the datasheet told the user to put the photodiode's anode on iin
+     - The cathode on iin, with the current drawn out of iin, in the README and the datasheet
+     - the port tables read against the benches' photodiode sources, which draw current out of iin
+     - read; no figure
+
 Open findings
 -------------
 
 R1, R2 and R13 close with 13 mV to spare. When the comparator preamp moved its loads to vdda, vddl lost about 200 uA and sat only 33 mV below vddd at ff_cold, so each firing lifted the StrongARM's outputs to 1.3395 V. The rail's shunt now carries 400 uA, the drop is back at 65 mV at ff_cold, and the worst device of chip_cal at ff_cold is at 1.3068 V. Each firing still lifts the latch outputs about 55 mV above vddl.
 
 R1 is also open at start-up. In chip_cal at ff_cold in the CI run on commit c68d886 (all five samples, read from their waveforms), one latch input peaks at 1.280 to 1.290 V near 104 ns, while the level-shift sinks are still starved by the bias ramp. This is under the 1.32 V stress limit and the latch is not clocked then, but it is above the 1.26 V ceiling that R1 sets. After 150 ns neither input exceeds 1.122 V.
+
+R1's start-up excursion is larger under light. In chip_cal_light at ff_cold, with 0.5 mA from the start of the ramp, the outputs are steered fully and a latch input reaches 1.315 V at 111 ns, 5 mV under the stress limit (and above R1's 1.26 V ceiling), while the level-shift sinks are still starved by the bias ramp.
+
+The rejection loop's offset figures have little margin. dcr_offset is 4.15 mV at ss_hot against 5 mV, and rssi_err 9.39 percent at ss_hot sample 4 against 10 percent. Both come from the error amplifier's DC gain of about 100 and its offset of 1 to 2 mV, which a second gain stage would reduce.
 
 R12 closed by a solver option, not by the budget. chip_eye at ss_hot spent its time in Sparse's matrix ordering (83k fill-ins against 22k at tt), not in time steps. Factored with KLU it takes 3 min 9 s.
 

@@ -81,3 +81,7 @@ Rejection loop
 **The integrator dragged w1 above vddl during the ramp.** With the whole 39 pF referred to vdda, w1 followed the 100 ns supply ramp up to 1.49 V, which the hold reference could not sink. The amplifier's NMOS output saw 1.489 V from drain to bulk, Mf was cut off so Mdn sank its full current, and the trim ended at code 0 with 53 mV of offset (chip_cal at tt, nominal sample). Half of the integrator is now referred to vss, so w1 follows half of vdda through the ramp, close to its hold point.
 
 **The input clamp's base lagged the ramp.** Biased from a 10 uA chain on vpb, the iin clamp's base was still low while the bias current ramped, and 0.5 to 1 mA of light pulled iin to -0.26 to -0.6 V in the ramp and to 0.17 to 0.31 V afterwards (transient of the analog top under DC light, loop held, schematic). The base now comes from a divider at 0.82 of vdda with a capacitor, so it follows the ramp, and iin stays near 0.3 V or more with 1 mA drawn after the ramp.
+
+**The cascode gate lagged the ramp.** The bias of Mdc's cascode was bypassed to vss and charged by 5 uA, so at the end of the 100 ns ramp it was still near 0.1 V. The PMOS that feeds it saw 1.383 V from source to drain at tt and 1.464 V at ff_cold under light (chip_cal and chip_cal_light, nominal sample). The bypass now goes to vdda, so the node rides up with the ramp and its diode pulls it down, and the worst dcr device in chip_cal_light at ff_cold is the cascode at 1.278 V.
+
+**The loop bench lost its operating point at ss_hot.** With the rejection loop in place, every loop run at ss_hot failed its operating point (timestep too small after gmin and source stepping) and spent up to 9 minutes on it, in the CI run on commit c86e90a. That bench still drove the DAC by its own sources at vddd - 0.1 V. Held by the same stand-in as the other benches, at the bridges' level, the operating point converges at every corner and capacitance (signoff sim, loop at the four corners).

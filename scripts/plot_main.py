@@ -43,9 +43,11 @@ def plot_trim(folder, out, title="Power-up offset trim, tt, schematic"):
     plot = read_transient(os.path.join(folder, "chip_cal.raw"))
     time = plot["time"] * 1e6
     offset = (plot.voltage("outp") - plot.voltage("outn")) * 1e3
+
+    # Read the code inside the product top
     code = numpy.zeros_like(time)
     for bit in range(6):
-        level = plot.voltage(f"d{bit}")
+        level = plot.voltage(f"xdut.d{bit}")
         code += (level > 0.5 * level.max()) * 2 ** bit
 
     # Show the offset and the code on one time axis
