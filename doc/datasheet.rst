@@ -95,9 +95,11 @@ Bright inputs
 
 The front end is DC-coupled from the photodiode to the outputs. Without correction the average photocurrent would appear at the outputs, and a limiting amplifier that decides at 0 V differential would read every bit as '1'. An error amplifier therefore integrates outp minus outn through a low-pass near 5 MHz and drives a cascoded PMOS source into iin that supplies the average photocurrent. A small NMOS sink on the same loop draws current from iin when the output sits below 0 V, with the range of the trim DAC, so a trim made under light (which pins the code at an end) is corrected once the light falls. The loop holds the output's average at its own offset, a few mV.
 
-The loop is held while cal_done is low, so the trim decides as before, and it starts from rest when cal_done rises. Keep the photodiode dark from the release of rst_n until cal_done rises. With the loop running, the signal path is a high-pass whose corner rises with the average light, to under 1 MHz at 0.5 mA. At 10 uA of light the corner is near 0.1 MHz, so the loop needs about 10 us to settle after a step of average light. The rejection covers 0 to 0.5 mA of average photocurrent at every corner.
+The loop is held while cal_done is low, so the trim decides as before, and it starts from rest when cal_done rises. Keep the photodiode dark from the release of rst_n until cal_done rises. With the loop running, the signal path is a high-pass whose corner rises with the average light, to 0.83 MHz at most with 0.5 mA (ff_cold). With 10 uA of light the corner is 0.04 to 0.09 MHz, so after a step of average light the loop needs 10 to 20 us to settle. The rejection covers 0 to 0.5 mA of average photocurrent at every corner.
 
 Two clamps protect the stage from light that the loop has not yet cancelled, during the supply ramp, a reset or the trim. An npn follower holds iin above about 0.3 V, and a sense PMOS with an npn sink holds out1 within about 0.4 V of the replica's output. Neither conducts with the loop settled at 0 to 200 uA.
+
+In the CI run on commit 67b4426, with the drawn gain stage extracted and dcr from its schematic, the eye about 0 V opens at least 29.0 mV and 0.987 UI with PRBS7 of 0 to 20 uA, and 110.8 mV and 0.947 UI with 0 to 200 uA. The loop's phase margin is at least 70 deg, the dark offset with the DAC at either end of its range is 4.15 mV at most, and rssi is within 9.4 percent of the larger of a tenth of the light and 2 uA over five mismatch samples at ss_hot.
 
 The eye about 0 V is the opening at a fixed threshold of 0 V differential: twice the smaller of the least '1' and minus the greatest '0' at the best phase, and the share of the unit interval over which every '1' stays above 0 V and every '0' below it. Its rows, the transimpedance, bandwidth and low-frequency corner under light, the loop's phase margin, the noise with 10 uA of light, the dark offset with the DAC at either end, the rssi error and the stress under light are in the table below.
 

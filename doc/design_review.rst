@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and again after the first cut was simulated. The table keeps each finding with its failing case, its severity, the fix, and the run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from the CI run of `bash .ci/run` on commit b76d17f (2026-12-23), which gave the same figures as the run on commit c68d886 for every row that both hold, with the drawn gain stage simulated from its extraction and every other block from its schematic, and with five fixed-seed mismatch samples at each corner for chip_cal.
+The plan was reviewed before design work by readers who had only the requirements and the plan, and again after the first cut was simulated. The table keeps each finding with its failing case, its severity, the fix, and the run that covers it with the figure that run gave. Unless a row says otherwise, the figures come from the CI run of `bash .ci/run` on commit b76d17f (2026-12-23), which gave the same figures as the run on commit c68d886 for every row that both hold, with the drawn gain stage simulated from its extraction and every other block from its schematic, and with five fixed-seed mismatch samples at each corner for chip_cal. The rows R20 and R23 to R31 take their figures from the CI run on commit 67b4426, which adds the rejection loop, with dcr simulated from its schematic. That run moved some earlier figures slightly (noise 5.67 pA/rtHz and bandwidth 2.17 GHz at ss_hot, the worst MOS in chip_cal 1.299 V), and the datasheet holds them all.
 
 .. list-table::
    :header-rows: 1
