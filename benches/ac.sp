@@ -30,10 +30,10 @@ let zt = db(v(outp)-v(outn))
 * Keep the curve for the datasheet
 wrdata zt.txt zt
 
-* Gain at 100 MHz and the last fall through -3 dB
+* Gain at 100 MHz and the first fall through -3 dB above it
 meas ac zt_ref find zt at=100e6
 let lim = zt_ref - 3
-meas ac f_3db when zt=$&lim fall=last
+meas ac f_3db when zt=$&lim fall=1 from=100e6
 
 let zt_dbohm = zt_ref
 let bw_ghz = f_3db/1e9

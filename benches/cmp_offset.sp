@@ -5,7 +5,7 @@ Comparator offset in the receiver's own output stage
 vdda vdda 0 pwl(0 0 100n {vdd})
 vddd vddd 0 pwl(0 0 100n {vddd})
 iib vdda ibias pwl(0 0 100n 100u)
-xbias ibias vdda vddd 0 vddl vgp vnb vpb bias
+xbias ibias vdda vddd 0 vddl vgp vnb vpb vnt bias
 
 * Triangle into the post-amplifier about x0, from x0-xa at 150 ns to x0+xa at tpk and back
 vsrcp srcp 0 pwl(0 0 100n {cm+(x0-xa)/2} 150n {cm+(x0-xa)/2} {tpk} {cm+(x0+xa)/2} {tend} {cm+(x0-xa)/2})
@@ -14,7 +14,7 @@ rsrcp srcp inp 400
 rsrcn srcn inn 400
 
 * Output stage into the differential load
-xpost inp inn pap pan vnb vdda 0 postamp
+xpost inp inn pap pan vnt vdda 0 postamp
 xbuf pap pan outp outn vnb vdda 0 outbuf
 rload outp outn 100
 xwirep outp 0 cparasitic c=60f
@@ -25,7 +25,7 @@ vclk clksrc 0 pulse(0 {clkon*vddd} 105n 50p 50p 4.95n 10n)
 rclk clksrc clk 50
 xin clk vddd clk_buf rst_buf vddl 0 inbuf
 xgate clk_buf vddl gclk vddl 0 clkgate
-xpre outp outn cpp cpn vdda vddl vnb vpb 0 cmp_preamp
+xpre outp outn cpp cpn vdda vddl vnb vnt vpb 0 cmp_preamp
 xlatch cpp cpn gclk q qb vddl 0 strongarm
 
 .save v(outp) v(outn) v(q) v(xpre.bp) v(xpre.bn) v(xpre.cp) v(xpre.cn)

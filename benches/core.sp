@@ -10,7 +10,7 @@ Gain stage loop gain, Tian probe
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iib vdda ibias 100u
-xbias ibias vdda vddd 0 vddl vgp vnb vpb bias
+xbias ibias vdda vddd 0 vddl vgp vnb vpb vnt bias
 
 * Photodiode through its bond, dark
 cpd pd 0 {cpd}
@@ -29,7 +29,7 @@ xwsp sp 0 cparasitic c=30f
 * Post-amplifier, reference and output stage as the load
 xwout1 out1 0 cparasitic c=20f
 xlpf outr ref 0 ref_lpf
-xpost out1 ref pap pan vnb vdda 0 postamp
+xpost out1 ref pap pan vnt vdda 0 postamp
 xbuf pap pan outp outn vnb vdda 0 outbuf
 rload outp outn 100
 

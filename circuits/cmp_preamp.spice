@@ -1,6 +1,6 @@
 * Comparator preamplifier
 
-.subckt cmp_preamp inp inn outp outn vdda vddl vnb vpb vss
+.subckt cmp_preamp inp inn outp outn vdda vddl vnb vnt vpb vss
 * Nothing here draws from vddl since the loads moved to vdda. The port stays for the level above.
 
 * follower sources
@@ -406,7 +406,7 @@ xqn192 cp bn tail vss npn13G2 Nx=1
 
 * tail and loads
 * The loads sit on vdda, so the collectors stay above the bases at balance at every corner.
-xtail tail vnb vss vss sg13_lv_nmos w=30u l=1u ng=2 as=5.4e-12 ad=4.5e-12 ps=38.7e-6 pd=32.4e-6 ; 350 uA from vnb
+xtail tail vnt vss vss sg13_lv_nmos w=115u l=0.5u ng=23 as=17.3e-12 ad=16.5e-12 ps=136e-6 pd=130e-6 ; 340 uA from vnt
 xloadp vdda cp vss rppd w=4e-6 l=30.3e-6 ; 2 kohm
 xloadn vdda cn vss rppd w=4e-6 l=30.3e-6 ; 2 kohm
 

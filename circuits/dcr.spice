@@ -13,17 +13,18 @@ xcsn senn vss cap_cmim w=14u l=14u
 xmt tail vpb vdda vdda sg13_lv_pmos w=1u l=2.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xm1 d1 senp tail tail sg13_lv_pmos w=20u l=2u ng=4 ad=3p as=3.6p pd=24u ps=29u
 xm2 d2 senn tail tail sg13_lv_pmos w=20u l=2u ng=4 ad=3p as=3.6p pd=24u ps=29u
-xn1 d1 d1 vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xn2 d2 d2 vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xn1c pa d1 vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* 4/4 keeps the source side saturated with w1 up to 0.85 V at ss_hot, where Mdn needs it
-xpa pa pa vddl vddl sg13_lv_pmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xn1 d1 d1 vss vss sg13_lv_nmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xn2 d2 d2 vss vss sg13_lv_nmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xn1c pa d1 vss vss sg13_lv_nmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* The output devices run at low overdrive, so that w1 can swing from Mdc's full current under light to the
+* dark level near vddl with both saturated. The long channels keep the integrator's gain.
+xpa pa pa vddl vddl sg13_lv_pmos w=16u l=4u ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
 * Integrator
 * 39 pF set f_low at 0.5 mA under 1 MHz at ff_cold. Half of it is referred to vdda and half to vss, so that
 * through the supply ramp w1 follows half of vdda, near its hold point, and never rises past vddl.
-xpaw1 w1 pa vddl vddl sg13_lv_pmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xn2w1 w1 d2 vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xpaw1 w1 pa vddl vddl sg13_lv_pmos w=16u l=4u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+xn2w1 w1 d2 vss vss sg13_lv_nmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xc1a w1 vdda cap_cmim w=80u l=80u
 xc1b w1 vdda cap_cmim w=80u l=80u
 xc1c w1 vss cap_cmim w=80u l=80u
@@ -48,15 +49,17 @@ xmud vud vud sud vdda sg13_lv_pmos w=50u l=1u ng=10 ad=7.5p as=9p pd=56u ps=66u
 xru vdda su vss rppd w=0.5u l=3.7u
 xmu vc vud su vdda sg13_lv_pmos w=50u l=1u ng=10 ad=7.5p as=9p pd=56u ps=66u
 xmf lf w1 vc vc sg13_lv_pmos w=10u l=1u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
-xdl lf lf vss vss sg13_lv_nmos w=5u l=4u ad=1.5p as=1.5p pd=10.6u ps=10.6u
+xdl lf lf vss vss sg13_lv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u
 xcvc vc vdda cap_cmim w=10u l=10u
 
 * Cascode gate
-* Bypassed to vdda, so the node rides up with the ramp and the diode pulls it down. Bypassed to vss it
-* lagged the ramp by 0.1 us and the source above it saw 1.38 V.
-xmcb vcas vpb vdda vdda sg13_lv_pmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xncb vcas vcas vss vss sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xccb vcas vdda cap_cmim w=20u l=20u
+* One PMOS VSG below vdda, so the gate follows the supply and the PMOS corner as Mdc's own VSG does. An NMOS
+* diode from vss tracked the wrong corner and squeezed Mdc at ss and its cascode at ff_cold. The bypass goes to
+* vss, so the diode charges it through the ramp. Bypassed to vdda the node rose with the ramp faster than the
+* sink could pull it down, and the rssi cascode saw 1.35 V with rssi at 0 V.
+xncb vcas vnb vss vss sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmcb vcas vcas vdda vdda sg13_lv_pmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xccb vcas vss cap_cmim w=20u l=20u
 
 * Mdc, ten units
 * Each unit has its own 1 kohm, so the rssi copy below is one unit of eleven. 50 mV at 0.5 mA.
@@ -93,10 +96,10 @@ xmrc rssi vcas rcs rcs sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * Mdn sinks 32 times the amount by which Mf's current falls below 70 percent of Mu's. That happens only once
 * vc has risen to within about 0.1 V of vdda, where Mdc is already off. The bleed holds lf up when Mf is off.
 xnref rref vnb vss vss sg13_lv_nmos w=2.5u l=1u ad=0.75p as=0.75p pd=5.6u ps=5.6u
-xpref rref rref vddl vddl sg13_lv_pmos w=5u l=2u ad=1.5p as=1.5p pd=10.6u ps=10.6u
-xpbl lf rref vddl vddl sg13_lv_pmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xpov sdn rref vddl vddl sg13_lv_pmos w=4.5u l=2u ad=1.35p as=1.35p pd=10.1u ps=10.1u
-xmov sdn lf vss vss sg13_lv_nmos w=5u l=4u ad=1.5p as=1.5p pd=10.6u ps=10.6u
+xpref rref rref vddl vddl sg13_lv_pmos w=20u l=2u ad=6p as=6p pd=40.6u ps=40.6u
+xpbl lf rref vddl vddl sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xpov sdn rref vddl vddl sg13_lv_pmos w=18u l=2u ad=5.4p as=5.4p pd=36.6u ps=36.6u
+xmov sdn lf vss vss sg13_lv_nmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u
 xdn sdn sdn vss vss sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmdn iin sdn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.4p as=3p pd=19.2u ps=24u
 

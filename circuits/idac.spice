@@ -45,8 +45,9 @@ xmbn5 dt5 db5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1
 
 * Filter the units' gate line
 * The units' drain charge follows their gates, and the steering pairs carry it into the input, so the signal
-* on vnb would cost up to 17 percent of bandwidth at full code. 20 kohm with the units' 2.3 pF rejects it.
-xrnb vnb vnbf vss rppd w=0.5u l=38u
+* on vnb would cost up to 17 percent of bandwidth at full code. 2 kohm with the units' 2.3 pF rejects it at
+* GHz and still settles in 5 ns, well inside the trim logic's wait after a reset released with the supply.
+xrnb vnb vnbf vss rppd w=0.5u l=3.8u
 
 * Binary groups of unit sinks
 * Every unit is its own instance, because copies made with m share one mismatch draw.

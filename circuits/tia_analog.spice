@@ -2,7 +2,7 @@
 .subckt tia_analog iin fb inr fbr vc vcg outp outn rssi ibias clk rst_n clk_buf rst_n_buf d0 d1 d2 d3 d4 d5 cmp_en cmp cal_done vdda vddd vss
 
 * Bias and rails
-xbias ibias vdda vddd vss vddl vgp vnb vpb bias
+xbias ibias vdda vddd vss vddl vgp vnb vpb vnt bias
 
 * Clock and reset brought down to vddl for the gate and the logic
 xin clk rst_n clk_buf rst_n_buf vddl vss inbuf
@@ -24,13 +24,13 @@ xwref ref vss cparasitic c=40f
 
 * Post-amplifier and outputs
 xwout1 out1 vss cparasitic c=20f
-xpost out1 ref pap pan vnb vdda vss postamp
+xpost out1 ref pap pan vnt vdda vss postamp
 xbuf pap pan outp outn vnb vdda vss outbuf
 xwoutp outp vss cparasitic c=60f
 xwoutn outn vss cparasitic c=60f
 
 * Comparator across the outputs
-xpre outp outn cpp cpn vdda vddl vnb vpb vss cmp_preamp
+xpre outp outn cpp cpn vdda vddl vnb vnt vpb vss cmp_preamp
 xgate clk_buf cmp_en gclk vddl vss clkgate
 xlatch cpp cpn gclk cmp cmpb vddl vss strongarm
 

@@ -85,3 +85,12 @@ Rejection loop
 **The cascode gate lagged the ramp.** The bias of Mdc's cascode was bypassed to vss and charged by 5 uA, so at the end of the 100 ns ramp it was still near 0.1 V. The PMOS that feeds it saw 1.383 V from source to drain at tt and 1.464 V at ff_cold under light (chip_cal and chip_cal_light, nominal sample). The bypass now goes to vdda, so the node rides up with the ramp and its diode pulls it down, and the worst dcr device in chip_cal_light at ff_cold is the cascode at 1.278 V.
 
 **The loop bench lost its operating point at ss_hot.** With the rejection loop in place, every loop run at ss_hot failed its operating point (timestep too small after gmin and source stepping) and spent up to 9 minutes on it, in the CI run on commit c86e90a. That bench still drove the DAC by its own sources at vddd - 0.1 V. Held by the same stand-in as the other benches, at the bridges' level, the operating point converges at every corner and capacitance (signoff sim, loop at the four corners).
+
+Headroom and start-up
+---------------------
+
+**The first tail mirror carried a third too much.** The new low-overdrive gate line vnt was first mirrored into the post-amplifier's tail with 15 um fingers against the reference's 5 um, both 0.5 um long. The tail carried 2.04 mA instead of 1.5 mA, and the comparator's 474 uA instead of 340 uA, which raised the transimpedance at tt by 2.4 dB (headroom bench operating point at ss_cold, and signoff sim ac at tt, schematic). Every device on vnt now has 5 um fingers, and the tails carry 1.49 mA and 335 uA.
+
+**The first PMOS cascode reference missed in both directions.** A 1/0.7 um diode put Mdc's cascode gate so high that Mdc had 30 mV across it at ss_cold under 0.5 mA, and a 0.5/2 um diode put it so low that the cascode fell into triode at every corner (headroom bench at the four corners, schematic). The margins moved by the same amount at every corner, which showed that the reference tracked the right way and only its overdrive was wrong. A 1/2 um diode gives both devices at least 68 mV.
+
+**The cascode reference rose with the ramp.** Bypassed to vdda, the new PMOS-referenced cascode gate rose with the supply ramp faster than its 10 uA sink could pull it down. The rssi copy's cascode, whose drain sits at rssi's 0 V in the dark, then saw 1.3497 V from source to drain at 114 ns (chip_cal at tt, nominal sample). The bypass now goes to vss, so the PMOS diode charges the node through the ramp and never lifts it above its own level.

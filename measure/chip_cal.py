@@ -13,6 +13,12 @@ NPN_CELLS = {"npn13g2", "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "np
 PASSIVE_CELLS = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "cparasitic", "ptap1", "ntap1"}
 MOS_TERMINALS = ("d", "g", "s", "b")
 
+# A reset edge this far from --release means the deck and the post disagree about the timing
+RELEASE_TOLERANCE = 1e-9
+
+# A run with uic stores its first point after the first step (0.1 ps for a 10 ps step), not at time 0
+START_TOLERANCE = 1e-12
+
 
 def window_mean(time, values, start, end):
     if not time[0] <= start < end <= time[-1]:
@@ -21,6 +27,35 @@ def window_mean(time, values, start, end):
     grid = numpy.concatenate(([start], time[inside], [end]))
     level = numpy.interp(grid, time, values)
     return numpy.trapezoid(level, grid) / (end - start)
+
+
+def window_peak(time, values, start, end):
+    """Value of largest magnitude from start to end, so that ringing about a small mean is not averaged away."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} s to {end:.4g} s lies outside the run ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < end)
+    grid = numpy.concatenate(([start], time[inside], [end]))
+    level = numpy.interp(grid, time, values)
+    return float(level[numpy.argmax(numpy.abs(level))])
+
+
+def reset_release(time, reset, expected, vhigh):
+    """Time where the reset rises through half its final level, which must lie near the expected release."""
+    high = reset[-1]
+    if high < 0.7 * vhigh:
+        raise MeasureError(f"the reset ends at {high:.3f} V, not released")
+    half = 0.5 * high
+    if reset[0] >= half:
+        raise MeasureError(f"the reset is already high at the start of the run ({reset[0]:.3f} V)")
+    rises = numpy.flatnonzero((reset[:-1] < half) & (reset[1:] >= half))
+    if rises.size != 1:
+        raise MeasureError(f"the reset rises through {half:.3f} V {rises.size} times")
+    k = rises[0]
+    share = (half - reset[k]) / (reset[k + 1] - reset[k])
+    release = time[k] + share * (time[k + 1] - time[k])
+    if abs(release - expected) > RELEASE_TOLERANCE:
+        raise MeasureError(f"the reset rises at {release * 1e9:.3f} ns, not at {expected * 1e9:.3f} ns as --release gives")
+    return release
 
 
 def rising_edges(time, values, low, high):
@@ -92,6 +127,11 @@ def device_stress(plot, deck_name, label="chip_cal"):
         raise MeasureError(f"the deck holds {len(mos)} MOS and {len(npn)} npn devices, so the scan has nothing to rate")
     progress(f"{label}: scanning {len(mos)} MOS and {len(npn)} npn devices")
 
+    # Start at time 0, because a record that starts later would hide a peak in the supply ramp
+    time = plot["time"]
+    if not 0 <= time[0] <= START_TOLERANCE:
+        raise MeasureError(f"the record starts at {time[0] * 1e9:.4g} ns, not at 0, so the scan would miss the supply ramp")
+
     cache = {}
 
     def voltage(node):
@@ -122,7 +162,6 @@ def device_stress(plot, deck_name, label="chip_cal"):
         if vce[index] > npn_worst[0]:
             npn_worst = (float(vce[index]), instance.path, "ce", index)
 
-    time = plot["time"]
     for kind, (value, path, pair, index) in (("MOS", mos_worst), ("npn", npn_worst)):
         progress(f"{label}: worst {kind} {path} v{pair} = {value:.4f} V at {time[index] * 1e9:.2f} ns")
     return mos_worst[0], npn_worst[0]
@@ -140,8 +179,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.chip_cal", description="Offset, trim and device stress from the calibration run.")
     parser.add_argument("--raw", required=True)
     parser.add_argument("--deck", required=True)
-    parser.add_argument("--release", type=float, required=True)
-    parser.add_argument("--pretrim", required=True, help="START:END before release, in seconds")
+    parser.add_argument("--release", type=float, required=True, help="planned reset release in seconds, checked against the reset node")
+    parser.add_argument("--reset", default="rst_n", help="reset node, active low")
+    parser.add_argument("--pretrim", required=True, help="START:END before the first latch firing, in seconds")
     parser.add_argument("--final-window", type=float, required=True)
     parser.add_argument("--outp", required=True)
     parser.add_argument("--outn", required=True)
@@ -153,8 +193,8 @@ def main(argv=None):
 
     # Check the windows
     pretrim_start, pretrim_end = parse_window(args.pretrim)
-    if not pretrim_start < pretrim_end <= args.release:
-        raise MeasureError("the pre-trim window must end by reset release")
+    if not 0 <= pretrim_start < pretrim_end:
+        raise MeasureError("the pre-trim window must start at 0 or later and end after it starts")
     if args.final_window <= 0 or args.vhigh <= 0:
         raise MeasureError("the final window and vhigh must be positive")
 
@@ -162,35 +202,47 @@ def main(argv=None):
     time = plot["time"]
     progress(f"chip_cal: {len(time)} points of {len(plot.variables)} variables to {time[-1] * 1e9:.1f} ns")
 
-    # Find the end of the trim
+    # Find the reset release and the end of the trim
+    release = reset_release(time, plot.voltage(args.reset), args.release, args.vhigh)
+    progress(f"chip_cal: reset released at {release * 1e9:.3f} ns")
     threshold = 0.5 * args.vhigh
-    finished = done_time(time, plot.voltage(args.done), args.release, threshold)
+    finished = done_time(time, plot.voltage(args.done), release, threshold)
     final_start = time[-1] - args.final_window
     if final_start < finished:
         raise MeasureError(f"the trim ended at {finished * 1e9:.1f} ns, inside the final window from {final_start * 1e9:.1f} ns")
     progress(f"chip_cal: done flag at {finished * 1e9:.1f} ns")
 
-    # Average the output before and after the trim
+    # Average the output before the trim and take its peak after
     difference = plot.voltage(args.outp) - plot.voltage(args.outn)
     pretrim = window_mean(time, difference, pretrim_start, pretrim_end)
-    final = window_mean(time, difference, final_start, time[-1])
-    progress(f"chip_cal: offset {pretrim * 1e3:+.3f} mV before trim, {final * 1e3:+.3f} mV after")
+    final_mean = window_mean(time, difference, final_start, time[-1])
+    final = window_peak(time, difference, final_start, time[-1])
+    progress(f"chip_cal: offset {pretrim * 1e3:+.3f} mV before trim, {final * 1e3:+.3f} mV at its peak after ({final_mean * 1e3:+.3f} mV mean)")
 
-    # Read the code and count the latch firings
+    # Read the code and count the latch firings of the trim
     code = read_code(plot, [bit.strip() for bit in args.code.split(",")], final_start, args.vhigh)
-    fires = rising_edges(time, plot.voltage(args.latch_clock), 0.3 * args.vhigh, 0.7 * args.vhigh)
+    edges = rising_edges(time, plot.voltage(args.latch_clock), 0.3 * args.vhigh, 0.7 * args.vhigh)
+    fires = [edge for edge in edges if release < edge < finished]
     progress(f"chip_cal: code {code}, latch fired at " + (", ".join(f"{edge * 1e9:.1f}" for edge in fires) or "no time") + " ns")
+    if len(fires) < len(edges):
+        outside = ", ".join(f"{edge * 1e9:.1f}" for edge in edges if edge not in fires)
+        progress(f"chip_cal: {len(edges) - len(fires)} firings outside reset release to done, at {outside} ns")
+
+    # The code holds its reset value until the first decision, so the untrimmed offset is read before it
+    if fires and pretrim_end > fires[0]:
+        raise MeasureError(f"the pre-trim window ends at {pretrim_end * 1e9:.1f} ns, after the first decision at {fires[0] * 1e9:.1f} ns")
 
     mos_vmax, npn_vce_max = device_stress(plot, args.deck)
 
     print_figures({
         "offset_mv": abs(final) * 1e3,
         "offset_pretrim_mv": abs(pretrim) * 1e3,
-        "cal_time_us": (finished - args.release) * 1e6,
+        "cal_time_us": (finished - release) * 1e6,
         "mos_vmax_v": mos_vmax,
         "npn_vce_max_v": npn_vce_max,
         "code": code,
         "latch_fires": len(fires),
+        "latch_fires_outside": len(edges) - len(fires),
     })
 
 

@@ -10,6 +10,9 @@ from measure.prbs import PATTERN_LENGTH, sent_bits
 PHASE_STEPS = 200
 SCAN_UI = 3
 
+# The record may stop this far short of its last bit's end, in unit intervals, for the simulator's rounding
+END_TOLERANCE_UI = 1e-3
+
 
 def sample(time, values, starts, phases):
     """Waveform at every bit start plus every phase, one row a phase."""
@@ -52,6 +55,12 @@ def eye_figures(time, values, ui, delay, repeats, skip, high, low):
     used = used[(starts[used] >= time[0]) & (starts[used] + scan <= time[-1])]
     if used.size < PATTERN_LENGTH // 2 or used[0] != first:
         raise MeasureError(f"the record from {time[0] * 1e9:.2f} ns to {time[-1] * 1e9:.2f} ns holds {used.size} of the {len(bits) - first} bits to judge")
+
+    # Stop on a record that ends before its last bit, because a cut record still gives an eye
+    planned_end = delay + len(bits) * ui
+    if time[-1] < planned_end - END_TOLERANCE_UI * ui:
+        raise MeasureError(f"the record ends at {time[-1] * 1e9:.4f} ns, before the end of its last bit at {planned_end * 1e9:.4f} ns")
+
     ones = used[bits[used] == 1]
     zeros = used[bits[used] == 0]
     progress(f"eye: {used.size} bits judged, {len(bits) - first - used.size} cut by the end of the record")

@@ -30,7 +30,7 @@ def opening(title, files, top=False):
 
 
 def bias():
-    return ["xbias ibias vdda vddd 0 vddl vgp vnb vpb bias"]
+    return ["xbias ibias vdda vddd 0 vddl vgp vnb vpb vnt bias"]
 
 
 def logic(code, high):
@@ -44,7 +44,7 @@ def output_load(comparator=True):
     # Leave the latch off the preamplifier. Its gates draw no dc and add little to the preamplifier's
     # 2.5 pF collector capacitors, and its bistable operating point can stall the solver for minutes.
     if comparator:
-        lines += ["xpre outp outn cpp cpn vdda vddl vnb vpb 0 cmp_preamp"]
+        lines += ["xpre outp outn cpp cpn vdda vddl vnb vnt vpb 0 cmp_preamp"]
     return lines
 
 
@@ -77,7 +77,7 @@ def stage(files, high):
         "* Reference, post-amplifier and its load",
         "xlpf outr ref 0 ref_lpf",
         "xwref ref 0 cparasitic c=40f",
-        "xpost out1 ref pap pan vnb vdda 0 postamp",
+        "xpost out1 ref pap pan vnt vdda 0 postamp",
         "xbuf pap pan outp outn vnb vdda 0 outbuf",
         *output_load(comparator=False),
         "",
@@ -128,7 +128,7 @@ def postamp(files, out1, outr):
         "xwout1 out1 0 cparasitic c=20f",
         "",
         "* Post-amplifier and its load",
-        "xpost out1 ref pap pan vnb vdda 0 postamp",
+        "xpost out1 ref pap pan vnt vdda 0 postamp",
         "xbuf pap pan outp outn vnb vdda 0 outbuf",
         *output_load(),
         "",
@@ -176,7 +176,7 @@ def comparator(files, common):
         "* One input swept, the other held at the outputs' level",
         f"vinp outp 0 dc {common:.9g} ac 1",
         f"vinn outn 0 dc {common:.9g}",
-        "xpre outp outn cpp cpn vdda vddl vnb vpb 0 cmp_preamp",
+        "xpre outp outn cpp cpn vdda vddl vnb vnt vpb 0 cmp_preamp",
         "",
         ".control",
         f"dc vinp {start:.9g} {stop:.9g} {COMPARATOR_STEP:g}",

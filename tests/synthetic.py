@@ -71,3 +71,15 @@ def add_scan_nodes(record, time, supply):
     record["v(vdd_global)"] = numpy.full_like(time, 1.4)
     record["v(out)"] = numpy.full_like(time, 0.2)
     return record
+
+
+def add_well_scan_nodes(record, time, supply):
+    """The node voltages of tests/cases/stress_well_deck.sp, its pmos well ending 0.15 V above the supply."""
+    record["v(vdd)"] = supply
+    record["v(well)"] = 1.125 * supply
+    record["v(in)"] = numpy.full_like(time, 0.5)
+    record["v(xdut.mid)"] = numpy.full_like(time, 0.7)
+    record["v(vdd_global)"] = numpy.full_like(time, 1.4)
+    record["v(out)"] = numpy.full_like(time, 0.2)
+    record["v(xdut.tap)"] = numpy.full_like(time, 0.3)
+    return record

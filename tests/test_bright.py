@@ -6,7 +6,7 @@ import shutil
 import numpy
 import pytest
 
-from synthetic import CASES, add_scan_nodes, figures, prbs7_levels, run_module, write_raw
+from synthetic import CASES, add_scan_nodes, add_well_scan_nodes, figures, prbs7_levels, run_module, write_raw
 
 UI = 400e-12
 DELAY = 5e-9
@@ -96,6 +96,13 @@ def test_stress_comes_from_the_bright_run(tmp_path, node, value, figure, worst, 
     assert f"bright: worst {device} = {worst:.4f} V at 80.00 ns" in log
 
 
+def test_stress_takes_the_bulk_pair_of_a_well(tmp_path):
+    record = add_well_scan_nodes(bright_record(), TIME, numpy.clip(TIME / 20e-9, 0, 1) * 1.2)
+    printed, log = passing(tmp_path, record, replaced(DECK, os.path.join(CASES, "stress_well_deck.sp")))
+    assert printed["mos_vmax_v"] == pytest.approx(0.85, abs=1e-9)
+    assert "bright: worst MOS xdut.xmp vgb = 0.8500 V at 20.00 ns" in log
+
+
 def test_missing_raw_fails(tmp_path):
     result = run_module("measure.bright", ARGUMENTS, tmp_path)
     assert result.returncode == 1 and result.stdout == ""
@@ -119,6 +126,12 @@ def test_truncated_raw_fails(tmp_path):
 def test_short_run_fails(tmp_path):
     record = {name: values[TIME < DELAY + 1.5 * 127 * UI] for name, values in bright_record().items()}
     failing(tmp_path, record, "bits to judge")
+
+
+def test_run_short_of_its_last_bit_fails(tmp_path):
+    # A raw file whose header agrees with its points, ending one point early
+    record = {name: values[:-1] for name, values in bright_record().items()}
+    failing(tmp_path, record, "the record ends at 157.3960 ns, before the end of its last bit at 157.4000 ns")
 
 
 def test_output_missing_from_raw_fails(tmp_path):

@@ -138,6 +138,12 @@ def test_short_record_fails():
         measure(*record(end=DELAY + 1.5 * 127 * UI))
 
 
+def test_record_short_of_its_last_bit_fails():
+    time, values = record()
+    with pytest.raises(MeasureError, match="before the end of its last bit at 157.4000 ns"):
+        measure(time[:-1], values[:-1])
+
+
 def test_eye_open_at_the_scan_end_fails():
     with pytest.raises(MeasureError, match="end of the 3 UI phase scan"):
         measure(*record(latency=2.5 * UI))
@@ -165,6 +171,20 @@ def test_script_prints_the_eye(tmp_path):
     # Zeros after a one sit at 4 mV, so the eye is shut about 0 V
     assert printed["eye_height_0v_mv"] == pytest.approx(-8.0, rel=1e-3)
     assert printed["eye_width_0v_ui"] == 0
+
+
+@pytest.mark.parametrize("share", [None, 0.9])
+def test_script_fails_on_a_file_cut_at_a_line_end(tmp_path, share):
+    # Drop the last line, or every line after the first line end past 90 percent of the file
+    time, values = record()
+    write_table(tmp_path / "eye.txt", zip(time, values))
+    text = (tmp_path / "eye.txt").read_text()
+    cut = text.rindex("\n", 0, len(text) - 1) if share is None else text.index("\n", int(share * len(text)))
+    (tmp_path / "eye.txt").write_text(text[:cut + 1])
+    arguments = ["--file", "eye.txt", "--ui", "400e-12", "--delay", "5e-9", "--repeats", "3", "--skip", "1", "--high", "20e-6", "--low", "0"]
+    result = run_module("measure.eye", arguments, tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "before the end of its last bit at 157.4000 ns" in result.stderr
 
 
 def test_script_fails_on_one_column(tmp_path):
