@@ -45,13 +45,15 @@ xmbn5 dt5 db5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1
 
 * Filter the units' gate line
 * The units' drain charge follows their gates, and the steering pairs carry it into the input, so the signal
-* on vnb would cost up to 17 percent of bandwidth at full code. 2 kohm with the units' 2.3 pF rejects it at
-* GHz and still settles in 5 ns, well inside the trim logic's wait after a reset released with the supply.
-xrnb vnb vnbf vss rppd w=0.5u l=3.8u
+* on vnb would cost up to 17 percent of bandwidth at full code. 20 kohm with the units' 2.3 pF rejects it.
+* The line must stay this slow through the supply ramp. With 2 kohm the units' channels formed while the MSB's
+* steering pair was still off, drew their charge from its floating common source and pumped it to 1.32 V.
+xrnb vnb vnbf vss rppd w=0.5u l=38u
 
 * Binary groups of unit sinks
 * Every unit is its own instance, because copies made with m share one mismatch draw.
-* A unit of W/L 1/37.5 sinks about 0.27 uA, an LSB of 0.94 mV at the output at ss_hot.
+* A unit of W/L 1/37.5 sinks about 0.38 uA at tt and 0.36 uA at ss_hot, above its 1/375 share of the reference
+* because of its narrow channel.
 * The steering pairs widen with the large groups, so that the MSB's sinks keep their drain voltage at ss_hot.
 
 * Bit 0, one unit and the steering pair

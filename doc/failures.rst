@@ -94,3 +94,5 @@ Headroom and start-up
 **The first PMOS cascode reference missed in both directions.** A 1/0.7 um diode put Mdc's cascode gate so high that Mdc had 30 mV across it at ss_cold under 0.5 mA, and a 0.5/2 um diode put it so low that the cascode fell into triode at every corner (headroom bench at the four corners, schematic). The margins moved by the same amount at every corner, which showed that the reference tracked the right way and only its overdrive was wrong. A 1/2 um diode gives both devices at least 68 mV.
 
 **The cascode reference rose with the ramp.** Bypassed to vdda, the new PMOS-referenced cascode gate rose with the supply ramp faster than its 10 uA sink could pull it down. The rssi copy's cascode, whose drain sits at rssi's 0 V in the dark, then saw 1.3497 V from source to drain at 114 ns (chip_cal at tt, nominal sample). The bypass now goes to vss, so the PMOS diode charges the node through the ramp and never lifts it above its own level.
+
+**A faster DAC gate line pumped the MSB's common source.** To settle the DAC's gate line within the trim logic's wait, its filter resistor was cut from 20 to 2 kohm. In chip_cal at ss_hot (mismatch sample 1) the MSB group's common source then rose to 1.3249 V at 61 ns, while vdda was only 0.86 V. The 32 units' channels formed during the ramp while both steering devices were still off, and their charge came from that floating node. The same run to 120 ns with the old 20 kohm peaks at 0.85 V, and with 6.8 kohm at 1.13 V, so the line keeps its 20 kohm and settles over the 190 ns before the first decision.
