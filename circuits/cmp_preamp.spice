@@ -406,7 +406,7 @@ xqn192 cp bn tail vss npn13G2 Nx=1
 
 * tail and loads
 * The loads sit on vdda, so the collectors stay above the bases at balance at every corner.
-xtail tail vnt vss vss sg13_lv_nmos w=115u l=0.5u ng=23 as=17.3e-12 ad=16.5e-12 ps=136e-6 pd=130e-6 ; 340 uA from vnt
+xtail tail vnt vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=15.8e-12 ad=15e-12 ps=124e-6 pd=118e-6 ; 340 uA at ss_hot, 300 uA at ss_cold
 xloadp vdda cp vss rppd w=4e-6 l=30.3e-6 ; 2 kohm
 xloadn vdda cn vss rppd w=4e-6 l=30.3e-6 ; 2 kohm
 

@@ -84,7 +84,7 @@ The figures are held at four corners. tt is typical process at 1.5 V, 1.2 V and 
 Start-up and trim
 -----------------
 
-Hold rst_n low while the supplies ramp. While rst_n is low the DAC holds mid-code (100000), the latch clock is stopped and cal_done is low. Keep the photodiode dark from the release of rst_n until cal_done rises.
+Hold rst_n low while the supplies ramp. While rst_n is low the DAC holds mid-code (100000), the latch clock is stopped and cal_done is low. You can release rst_n as soon as vdda, vddd and ibias have reached their final values, with no further delay, and the clock must run from then on. The chip_cal testbench releases it at the end of a 100 ns ramp. The bias lines then settle during the 190 ns before the first decision. Keep the photodiode dark from the release of rst_n until cal_done rises.
 
 After release the logic synchronises rst_n in two clock cycles and waits eight more. It then decides one DAC bit at a time from the MSB down. Each bit is set, left 10 cycles to settle, and decided by one firing of the comparator across the outputs, so the latch fires exactly six times. cal_done rises 76 cycles after release, 0.76 us at 100 MHz, and the code is held until the next reset. The comparator's clock is stopped while data is received, so it cannot disturb the outputs.
 
