@@ -125,7 +125,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R19
      - Serious
      - ss_hot: the post-amplifier's tail 48 mV into triode at DAC code 63; ss_cold: the comparator's tail 15 mV into triode. The same bench found the rejection loop's reference sink, integrator output, follower and Mdc or its cascode in triode at one corner or another
-     - A new gate line vnt from the bias block, six times the reference's W/L at the same current, feeds both tails (480 and 115 um, 0.5 um long, 5 um fingers). In dcr the mirrors, the integrator's outputs and the Mdn references run at a quarter of their overdrive, and Mdc's cascode gate sits one PMOS VSG below vdda instead of one NMOS VGS above vss, so it tracks Mdc's own corner
+     - A new gate line vnt from the bias block, six times the reference's W/L at the same current, feeds both tails (480 and 100 um, 0.5 um long, 5 um fingers; the comparator's sized for its former 340 uA at ss_hot, where its pair's base-collector voltage is tightest). In dcr the mirrors, the integrator's outputs and the Mdn references run at a quarter of their overdrive, and Mdc's cascode gate sits one PMOS VSG below vdda instead of one NMOS VGS above vss, so it tracks Mdc's own corner
      - as R18
      - as R18
    * - R20
