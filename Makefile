@@ -5,7 +5,7 @@ BUILD_LOGIC := build/logic
 SIM := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl logic layout layout-png setup test main crossings record flow datasheet prbs-record sensitivity calibration-record
+.PHONY: all rtl logic layout layout-png setup test main crossings record flow datasheet prbs-record sensitivity calibration-record bright-eye bright-steps bright-powerup
 
 all: rtl layout
 
@@ -53,7 +53,7 @@ test: setup all
 main: setup all
 	signoff sim signoff/tia.toml chip_eye --corner tt --samples 0
 	signoff sim signoff/tia.toml chip_cal --corner tt --samples 0
-	PYTHONPATH=. python3 scripts/plot_main.py --eye $(SIM)/tia.sim.chip_eye/spec/chip_eye/tt --cal $(SIM)/tia.sim.chip_cal/spec/chip_cal/tt --out doc/plots
+	PYTHONPATH=. python3 scripts/plot_main.py --eye $(SIM)/tia.sim.chip_eye/spec/chip_eye/tt --cal $(SIM)/tia.sim.chip_cal/spec/chip_cal/tt --out build/plots
 
 # Run the shortest benches at the corner crossings, outside CI
 JOBS ?= 2
@@ -74,6 +74,19 @@ sensitivity: layout
 
 calibration-record: layout
 	python3 scripts/calibration_record.py -j $(JOBS)
+
+# Bright-light records on the schematic with the extracted core, outside CI
+bright-eye: all
+	signoff extract signoff/tia.toml tia_core
+	python3 scripts/bright_record.py eye -j $(JOBS)
+
+bright-steps: all
+	signoff extract signoff/tia.toml tia_core
+	python3 scripts/bright_record.py steps -j $(JOBS)
+
+bright-powerup: all
+	signoff extract signoff/tia.toml tia_core
+	python3 scripts/bright_record.py powerup -j $(JOBS)
 
 # Write the datasheet's results, the README tables and the plots from a whole sign-off run
 # RUN names the run on the page, for example "CI run on commit abc1234".

@@ -14,10 +14,10 @@ ipd pd 0 dc 0.5m
 cpd pd 0 {cpd}
 rbond pd iin 10
 
-* Bench clock from 150 ns, reset released at 0.2 us, both through 50 ohm
-vclk clks 0 pulse(0 {vddd} 152.5n 50p 50p 4.95n 10n)
+* Clock from the end of the supply ramp, and reset released there too, the earliest a user may, both through 50 ohm
+vclk clks 0 pulse(0 {vddd} 102.5n 50p 50p 4.95n 10n)
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 200n 0 200.05n {vddd})
+vrst rsts 0 pwl(0 0 100n 0 100.05n {vddd})
 rrst rsts rst_n 50
 
 xdut iin outp outn rssi cal_done clk rst_n ibias vdda vddd 0 saccade_rx
@@ -26,7 +26,16 @@ rload outp outn 100
 
 .control
 set filetype=binary
-tran 10p 1.1u 0 50p uic
+
+* Save node voltages only
+* The stress scan reads only device terminals, so the inner nodes of the device models are not saved.
+save nointernals
+option klu
+
+* Run the power-up and trim
+* The step is left to the truncation-error control up to 200 ps, which still samples the stress peaks of the supply ramp.
+* Keep the 10 ps print step, because it puts the first point near 0 s, where the stress scan must start.
+tran 10p 1.1u 0 200p uic
 write chip_cal_light.raw
 .endc
 .end

@@ -5,7 +5,10 @@
 * Diode of the global mirror, 100 uA at L=1u
 xmn0 ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
 * Gate line to the blocks, filtered
-xrnb ibias vnb vss rppd w=0.5u l=3.6u
+* 500 ohm with the 7 pF of gates on vnb settles the line in about 10 ns. With 2 kohm it was still 40 mV low
+* at the end of the ramp, the comparator's level-shift sinks were starved, and a latch input reached 1.336 V
+* under light at ff_cold.
+xrnb ibias vnb vss rppd w=0.5u l=0.9u
 xcnb vnb vss cap_cmim w=20u l=20u
 * PMOS reference at 100 uA for the comparator followers
 xmn1 vpb vnb vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u

@@ -115,6 +115,6 @@ xqci vdda vbcl iin vss npn13G2 Nx=2
 * It draws current only 0.3 V or more above it, and the npn then sinks the load's current.
 xms nco outr out1 out1 sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
 xrco nco vss vss rppd w=0.5u l=184u
-xcco nco vss cap_cmim w=20u l=20u
+xcco nco vss cap_cmim w=10u l=10u
 xqco out1 nco vss vss npn13G2 Nx=2
 .ends dcr

@@ -142,4 +142,15 @@ xmu5_30 s5 vnbf vss vss sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1
 xmu5_31 s5 vnbf vss vss sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 xmsm5 im dt5 s5 vss sg13_lv_nmos w=2.4u l=0.5u ad=0.72p as=0.72p pd=5.4u ps=5.4u
 xmsr5 ir db5 s5 vss sg13_lv_nmos w=2.4u l=0.5u ad=0.72p as=0.72p pd=5.4u ps=5.4u
+* Clamp the common sources
+* While the supplies ramp, both steering devices of a group can be off as the units' channels form, and the
+* charge that the channels draw pumped a floating common source to 1.36 V under light (ss_hot). Each diode
+* holds its node within one VGS of ir and is off in operation, where the common source sits below ir.
+xmc0 s0 s0 ir vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xmc1 s1 s1 ir vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xmc2 s2 s2 ir vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xmc3 s3 s3 ir vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xmc4 s4 s4 ir vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xmc5 s5 s5 ir vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+
 .ends idac

@@ -96,3 +96,7 @@ Headroom and start-up
 **The cascode reference rose with the ramp.** Bypassed to vdda, the new PMOS-referenced cascode gate rose with the supply ramp faster than its 10 uA sink could pull it down. The rssi copy's cascode, whose drain sits at rssi's 0 V in the dark, then saw 1.3497 V from source to drain at 114 ns (chip_cal at tt, nominal sample). The bypass now goes to vss, so the PMOS diode charges the node through the ramp and never lifts it above its own level.
 
 **A faster DAC gate line pumped the MSB's common source.** To settle the DAC's gate line within the trim logic's wait, its filter resistor was cut from 20 to 2 kohm. In chip_cal at ss_hot (mismatch sample 1) the MSB group's common source then rose to 1.3249 V at 61 ns, while vdda was only 0.86 V. The 32 units' channels formed during the ramp while both steering devices were still off, and their charge came from that floating node. The same run to 120 ns with the old 20 kohm peaks at 0.85 V, and with 6.8 kohm at 1.13 V, so the line keeps its 20 kohm and settles over the 190 ns before the first decision.
+
+**The bias line lagged the ramp, and the stronger load lifted out1 under light.** With Mp's lower saturation voltage, out1 under 0.5 mA of light rose further before the collector clamp took over, and Q1 saw 1.506 V at ff_cold (chip_cal_light, nominal sample). The clamp's sense node charged through 100 kohm into 0.6 pF, so its capacitor is now a quarter of that, and Q1 sees 1.45 V. In the same run a level-shift sink of the comparator saw 1.336 V at 108 ns, because vnb settled over about 40 ns behind its 2 kohm filter and left the sinks starved. The filter is now 500 ohm.
+
+**A faster bias line pumped the DAC's common sources under light.** With vnb settling faster, the DAC units' channels formed during the ramp while both steering devices of a group were off, and the group's floating common source reached 1.31 V while iin sat below 0 V, 1.361 V across a steering device at ss_hot (chip_cal_light, nominal sample). Each group's common source now has an NMOS diode to ir, which is off in operation.

@@ -1,5 +1,7 @@
 # Long PRBS records through the model
 
+import math
+
 import numpy
 from scipy import signal
 
@@ -36,18 +38,26 @@ def nrz(bits, low, high, samples_per_bit, edge_samples):
     return wave
 
 
-def filter_through(zeros, poles, gain, wave, sample_rate):
+def filter_through(zeros, poles, gain, wave, sample_rate, initial=None):
     """A waveform through an s-domain transfer function, by its bilinear transform.
 
-    The waveform is taken to hold its first value for ever before the record, so the filter starts settled.
+    The input is taken to hold initial (the waveform's first value if None) for ever before the record, so the
+    filter starts settled there.
     """
     digital = signal.bilinear_zpk(zeros, poles, gain, sample_rate)
     sections = signal.zpk2sos(*digital)
-    state = signal.sosfilt_zi(sections) * wave[0]
+    state = signal.sosfilt_zi(sections) * (wave[0] if initial is None else initial)
     output, _ = signal.sosfilt(sections, wave, zi=state)
     if not numpy.all(numpy.isfinite(output)):
         raise ModelError("the filtered record is not finite")
     return output
+
+
+def with_high_pass(zeros, poles, gain, corner_hz):
+    """Zeros, poles and gain in cascade with the rejection loop's high-pass, s / (s + 2 pi f_low)."""
+    if not corner_hz > 0:
+        raise ModelError(f"the high-pass corner must be above 0 Hz, not {corner_hz:g}")
+    return numpy.append(zeros, 0.0), numpy.append(poles, -2 * math.pi * corner_hz), gain
 
 
 def eye_levels(wave, bits, samples_per_bit, phase, skip, count):
@@ -82,21 +92,33 @@ def eye(wave, bits, samples_per_bit, skip, span_bits=2):
     # Measure the width where both levels stay apart at the mid-level threshold
     threshold = 0.5 * (mean_one[best] + mean_zero[best])
     margin = numpy.minimum(lowest_one - threshold, threshold - highest_zero)
-    width = 0.0
-    if margin[best] > 0:
-        left, right = best, best
-        while left > 0 and margin[left - 1] > 0:
-            left -= 1
-        while right < len(phases) - 1 and margin[right + 1] > 0:
-            right += 1
-        if left == 0 or right == len(phases) - 1:
-            raise ModelError(f"the eye is open at the end of the {span_bits} UI phase scan")
-        opens = left - margin[left] / (margin[left] - margin[left - 1])
-        closes = right + margin[right] / (margin[right] - margin[right + 1])
-        width = (closes - opens) / samples_per_bit
+    width = open_width(margin, best, samples_per_bit, f"the eye is open at the end of the {span_bits} UI phase scan")
+
+    # Measure the eye about 0 V, where a DC-coupled limiter decides
+    margin_0v = numpy.minimum(lowest_one, -highest_zero)
+    best_0v = int(numpy.argmax(margin_0v))
+    width_0v = open_width(margin_0v, best_0v, samples_per_bit,
+                          f"the eye about 0 V is open at the end of the {span_bits} UI phase scan")
     swing = mean_one[best] - mean_zero[best]
     return {"height": float(height[best]), "width_ui": float(width), "phase": best, "count": count, "threshold": float(threshold),
-            "swing": float(swing), "isi": float(swing - height[best])}
+            "swing": float(swing), "isi": float(swing - height[best]), "height_0v": float(2 * margin_0v[best_0v]),
+            "width_0v_ui": float(width_0v), "phase_0v": best_0v, "margin_0v": float(margin_0v[best_0v])}
+
+
+def open_width(margin, best, samples_per_bit, message):
+    """Span of positive margin around the best phase, in unit intervals, both edges interpolated."""
+    if margin[best] <= 0:
+        return 0.0
+    left, right = best, best
+    while left > 0 and margin[left - 1] > 0:
+        left -= 1
+    while right < len(margin) - 1 and margin[right + 1] > 0:
+        right += 1
+    if left == 0 or right == len(margin) - 1:
+        raise ModelError(message)
+    opens = left - margin[left] / (margin[left] - margin[left - 1])
+    closes = right + margin[right] / (margin[right] - margin[right + 1])
+    return (closes - opens) / samples_per_bit
 
 
 def quality(ones, zeros):

@@ -28,12 +28,16 @@ def reference_level(frequency, response, reference=REFERENCE_HZ):
 
 
 def bandwidth(frequency, response, reference=REFERENCE_HZ):
-    """Frequency of the last fall through 3 dB below the level at the reference frequency."""
+    """Frequency of the first fall through 3 dB below the level at the reference frequency, above that frequency."""
+    frequency = numpy.asarray(frequency)
     level = decibels(response) - reference_level(frequency, response, reference) + 3
-    above = numpy.nonzero(level > 0)[0]
-    if len(above) == 0 or above[-1] == len(level) - 1:
+
+    # Take the first point at or below -3 dB from the reference on, and the point before it
+    start = int(numpy.searchsorted(frequency, reference))
+    below = numpy.nonzero(level[start:] <= 0)[0]
+    if len(below) == 0:
         raise ModelError(f"the response does not fall 3 dB below its {reference:.4g} Hz level within the sweep")
-    k = above[-1]
+    k = start + below[0] - 1
     share = level[k] / (level[k] - level[k + 1])
     return float(math.exp(math.log(frequency[k]) + share * math.log(frequency[k + 1] / frequency[k])))
 
@@ -59,6 +63,14 @@ def rise_time(time, waveform):
         return time[k - 1] + (level - share[k - 1]) / (share[k] - share[k - 1]) * (time[k] - time[k - 1])
 
     return crossing(0.9) - crossing(0.1)
+
+
+def high_pass(frequency, corner_hz):
+    """The rejection loop's first-order high-pass, s / (s + 2 pi f_low)."""
+    if not corner_hz > 0:
+        raise ModelError(f"the high-pass corner must be above 0 Hz, not {corner_hz:g}")
+    s = 1j * numpy.asarray(frequency, dtype=float)
+    return s / (s + corner_hz)
 
 
 def second_order(frequency, gain, natural_hz, quality):

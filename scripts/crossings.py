@@ -15,15 +15,23 @@ from scripts import spicerun  # noqa: E402
 from scripts.spicerun import RunError, progress  # noqa: E402
 
 PLAN = [
-    ("front end", "ac", 6e-13),
-    ("front end", "ac", 1.2e-12),
-    ("front end", "loop", 6e-13),
-    ("front end", "loop", 1.2e-12),
-    ("front end", "noise", 6e-13),
+    ("front end", "ac", (("cpd", 6e-13),)),
+    ("front end", "ac", (("cpd", 1.2e-12),)),
+    ("front end", "loop", (("cpd", 6e-13),)),
+    ("front end", "loop", (("cpd", 1.2e-12),)),
+    ("front end", "noise", (("cpd", 6e-13),)),
     ("comparator", "cmp_offset", None),
     ("DAC, clock gate, input buffers and logic", "chip_cal", None),
+    ("rejection loop", "dcr_range", None),
+    ("rejection loop", "dcr_loop", (("idc", 1e-5),)),
+    ("rejection loop", "dcr_loop", (("idc", 5e-4),)),
+    ("load, tails and sinks", "headroom", None),
 ]
 AGREEMENT = 0.01
+
+# Figures that no row of the specification names, listed as printed
+PRINTED = {"headroom": ["headroom_mv"]}
+UNITS = {"cpd": (1e-12, "pF"), "idc": (1e-6, "uA")}
 
 
 @dataclasses.dataclass
@@ -47,8 +55,15 @@ def crossings(config):
     ]
 
 
-def tag(bench, cpd):
-    return bench if cpd is None else f"{bench}_cpd_{cpd:g}"
+def tag(bench, condition):
+    return bench + "".join(f"_{name}_{value:g}" for name, value in condition or ())
+
+
+def condition_text(condition):
+    if not condition:
+        return "nominal"
+    return ", ".join(f"{name} {value / UNITS[name][0]:g} {UNITS[name][1]}" if name in UNITS else f"{name} {value:g}"
+                     for name, value in condition)
 
 
 def signoff_figures(text, bench, corner):
@@ -70,12 +85,12 @@ def signoff_figures(text, bench, corner):
     return figures
 
 
-def through_signoff(config, bench, base, corner, folder, cpd):
+def through_signoff(config, bench, base, corner, folder, condition):
     """One bench at a corner moved by --at, through the sign-off command on one core."""
     started = time.time()
     command = ["signoff", "sim", str(config.path.relative_to(config.root)), bench, "--corner", base.name,
                "--samples", "0", "-j", "1", "--out", str(folder)]
-    changes = [("temp", corner.temp), ("vdd", corner.vdd), *corner.params] + ([("cpd", cpd)] if cpd is not None else [])
+    changes = [("temp", corner.temp), ("vdd", corner.vdd), *corner.params, *(condition or ())]
     for name, value in changes:
         command += ["--at", f"{name}={value:g}"]
     minutes = 2 * float(config.benches[bench].get("minutes", 30))
@@ -96,28 +111,29 @@ def through_signoff(config, bench, base, corner, folder, cpd):
         return spicerun.Result({}, [str(error)], time.time() - started, folder)
 
 
-def task(config, corner, bench, cpd, folder, signoff_base=None):
+def task(config, corner, bench, condition, folder, signoff_base=None):
     def go():
-        progress(f"crossings: start {corner.name} {tag(bench, cpd)}")
-        params = (("cpd", cpd),) if cpd is not None else ()
-        if signoff_base is not None:
-            result = through_signoff(config, bench, signoff_base, corner, folder, cpd)
+        progress(f"crossings: start {corner.name} {tag(bench, condition)}")
+        if bench not in config.benches:
+            result = spicerun.Result({}, [f"{config.path.name} has no bench {bench}"], 0.0, folder)
+        elif signoff_base is not None:
+            result = through_signoff(config, bench, signoff_base, corner, folder, condition)
         else:
-            result = spicerun.run_bench(config, bench, corner, folder, params)
+            result = spicerun.run_bench(config, bench, corner, folder, tuple(condition or ()))
         state = "failed: " + "; ".join(result.errors[:2]) if result.failed else f"{len(result.figures)} figures"
-        progress(f"crossings: {corner.name} {tag(bench, cpd)} {state} ({result.seconds:.0f} s)")
+        progress(f"crossings: {corner.name} {tag(bench, condition)} {state} ({result.seconds:.0f} s)")
         return result
     return go
 
 
 def row_figures(config, bench):
-    """Figures that the specification's rows name for a bench, in row order."""
+    """Figures that the specification's rows name for a bench, in row order, then those listed as printed."""
     names = []
     for row in config.rows:
         owner, _, figure = row.get("figure", "").partition(".")
         if owner == bench and figure not in names:
             names.append(figure)
-    return names
+    return names + [name for name in PRINTED.get(bench, []) if name not in names]
 
 
 def at_matches(row, params):
@@ -162,13 +178,13 @@ def judge(config, bench, figure, params, value):
 def compare_with_signoff(config, ours, theirs):
     """Largest relative difference between this runner and signoff sim at tt, over the row figures."""
     worst = 0.0
-    for (bench, cpd), result in ours.items():
-        reference = theirs[(bench, cpd)]
+    for (bench, condition), result in ours.items():
+        reference = theirs[(bench, condition)]
         if result.failed or reference.failed:
-            raise RunError(f"the tt comparison of {tag(bench, cpd)} did not run")
+            raise RunError(f"the tt comparison of {tag(bench, condition)} did not run")
         for figure in row_figures(config, bench):
             if figure not in result.figures or figure not in reference.figures:
-                raise RunError(f"the tt comparison of {tag(bench, cpd)} lacks {figure}")
+                raise RunError(f"the tt comparison of {tag(bench, condition)} lacks {figure}")
             scale = max(abs(reference.figures[figure]), 1e-12)
             worst = max(worst, abs(result.figures[figure] - reference.figures[figure]) / scale)
     return worst
@@ -220,14 +236,13 @@ def write_page(path, config, plan, results, references, agreement, started, jobs
               "Pass and miss compare the crossing's value with it, and a run that stopped is marked as a failure.", ""]
     rows, failures = [], []
     for crossing in plan:
-        for block, bench, cpd in PLAN:
-            result = results[(crossing.corner.name, bench, cpd)]
-            reference = references[(crossing.reference, bench, cpd)]
-            params = {"cpd": cpd} if cpd is not None else {}
-            condition = f"cpd {cpd * 1e12:g} pF" if cpd is not None else "nominal"
+        for block, bench, condition in PLAN:
+            result = results[(crossing.corner.name, bench, condition)]
+            reference = references[(crossing.reference, bench, condition)]
+            params = dict(condition or ())
             for label, failed in ((crossing.corner.name, result), (f"{crossing.reference} (reference)", reference)):
                 if failed.failed:
-                    failures.append(f"{label}, {tag(bench, cpd)}: {'; '.join(failed.errors[:3])}")
+                    failures.append(f"{label}, {tag(bench, condition)}: {'; '.join(failed.errors[:3])}")
             for figure in row_figures(config, bench):
                 value = None if result.failed else result.figures.get(figure)
                 limit, verdicts = judge(config, bench, figure, params, value)
@@ -235,19 +250,19 @@ def write_page(path, config, plan, results, references, agreement, started, jobs
                     verdict = "failure"
                 elif value is None:
                     verdict = "failure (not printed)"
-                    failures.append(f"{crossing.corner.name}, {tag(bench, cpd)}: {figure} was not printed")
+                    failures.append(f"{crossing.corner.name}, {tag(bench, condition)}: {figure} was not printed")
                 else:
                     verdict = ", ".join(sorted(set(verdicts))) or "printed"
                 reference_value = "failure" if reference.failed else cell(reference.figures.get(figure))
-                rows.append([crossing.corner.name, bench, condition, figure,
+                rows.append([crossing.corner.name, bench, condition_text(condition), figure,
                              "failure" if result.failed else cell(value) or "not printed", reference_value or "not printed",
                              limit, verdict])
     lines.append(spicerun.table(["Crossing", "Bench", "Condition", "Figure", "Value", "Reference", "Limit", "Verdict"], rows))
     lines += spicerun.failure_lines(failures)
     lines += ["", "Blocks and benches", "------------------", ""]
     blocks = {}
-    for block, bench, cpd in PLAN:
-        blocks.setdefault(block, []).append(tag(bench, cpd))
+    for block, bench, condition in PLAN:
+        blocks.setdefault(block, []).append(tag(bench, condition))
     lines += [f"- The {block}: {', '.join(benches)}." for block, benches in blocks.items()]
     Path(path).write_text("\n".join(lines) + "\n")
     return failures
@@ -259,14 +274,12 @@ def main(argv=None):
     parser.add_argument("--page", default="doc/crossings.rst")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--benches", help="only these benches, with commas between them (the page then lists only them)")
+    parser.add_argument("--list", action="store_true", help="print the runs of the plan and run nothing")
     args = parser.parse_args(argv)
     started = time.time()
 
     config = spicerun.Config()
     out = config.root / args.out
-    rtl = config.root / "build/rtl/sar_cal.vvp"
-    if not rtl.exists():
-        raise SystemExit(f"crossings: {rtl} is missing; run make first")
     plan = crossings(config)
     if args.benches:
         wanted = args.benches.split(",")
@@ -276,32 +289,47 @@ def main(argv=None):
         PLAN[:] = [item for item in PLAN if item[1] in wanted]
     reference_names = list(dict.fromkeys(crossing.reference for crossing in plan))
 
+    # List the plan without running it
+    if args.list:
+        missing = sorted({bench for _, bench, _ in PLAN if bench not in config.benches})
+        for block, bench, condition in PLAN:
+            where = [crossing.corner.name + (" (signoff sim)" if crossing.through_signoff else "") for crossing in plan]
+            print(f"{block}: {bench}, {condition_text(condition)}, figures {', '.join(row_figures(config, bench)) or 'none'}, "
+                  f"at {', '.join(where)}, references {', '.join(reference_names)}")
+        for bench in missing:
+            print(f"crossings: {config.path.name} has no bench {bench}, so its runs would fail")
+        return
+
+    rtl = config.root / "build/rtl/sar_cal.vvp"
+    if not rtl.exists():
+        raise SystemExit(f"crossings: {rtl} is missing; run make first")
+
     # List the runs, the whole-circuit ones first
     jobs = {}
-    for block, bench, cpd in sorted(PLAN, key=lambda item: item[1] != "chip_cal"):
+    for block, bench, condition in sorted(PLAN, key=lambda item: item[1] != "chip_cal"):
         for crossing in plan:
             base = config.corners[crossing.reference] if crossing.through_signoff else None
-            folder = out / crossing.corner.name / tag(bench, cpd)
-            jobs[("crossing", crossing.corner.name, bench, cpd)] = task(config, crossing.corner, bench, cpd, folder, base)
+            folder = out / crossing.corner.name / tag(bench, condition)
+            jobs[("crossing", crossing.corner.name, bench, condition)] = task(config, crossing.corner, bench, condition, folder, base)
         for name in reference_names:
-            folder = out / name / tag(bench, cpd)
-            jobs[("reference", name, bench, cpd)] = task(config, config.corners[name], bench, cpd, folder)
+            folder = out / name / tag(bench, condition)
+            jobs[("reference", name, bench, condition)] = task(config, config.corners[name], bench, condition, folder)
 
     # Add the runner against signoff sim at tt
     typical = config.corners["tt"]
-    for block, bench, cpd in PLAN:
+    for block, bench, condition in PLAN:
         if bench in ("ac", "loop"):
-            jobs[("ours", "tt", bench, cpd)] = task(config, typical, bench, cpd, out / "tt" / tag(bench, cpd))
-            jobs[("theirs", "tt", bench, cpd)] = task(config, typical, bench, cpd, out / "tt_signoff" / tag(bench, cpd), typical)
+            jobs[("ours", "tt", bench, condition)] = task(config, typical, bench, condition, out / "tt" / tag(bench, condition))
+            jobs[("theirs", "tt", bench, condition)] = task(config, typical, bench, condition, out / "tt_signoff" / tag(bench, condition), typical)
 
     progress(f"crossings: {len(jobs)} runs, {args.jobs} at a time")
     done = dict(zip(jobs, spicerun.parallel(list(jobs.values()), args.jobs)))
 
     # Gather and write the page
-    results = {(name, bench, cpd): result for (kind, name, bench, cpd), result in done.items() if kind == "crossing"}
-    references = {(name, bench, cpd): result for (kind, name, bench, cpd), result in done.items() if kind == "reference"}
-    ours = {(bench, cpd): result for (kind, name, bench, cpd), result in done.items() if kind == "ours"}
-    theirs = {(bench, cpd): result for (kind, name, bench, cpd), result in done.items() if kind == "theirs"}
+    results = {(name, bench, condition): result for (kind, name, bench, condition), result in done.items() if kind == "crossing"}
+    references = {(name, bench, condition): result for (kind, name, bench, condition), result in done.items() if kind == "reference"}
+    ours = {(bench, condition): result for (kind, name, bench, condition), result in done.items() if kind == "ours"}
+    theirs = {(bench, condition): result for (kind, name, bench, condition), result in done.items() if kind == "theirs"}
     try:
         agreement = compare_with_signoff(config, ours, theirs)
     except RunError as error:

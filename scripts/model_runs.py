@@ -1,6 +1,7 @@
 # Model bench runs for the long records
 
 import datetime
+import resource
 import subprocess
 import sys
 import time
@@ -11,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import ModelError  # noqa: E402
 from model.chain import load  # noqa: E402
 from scripts.spicerun import ROOT, command_line, failure_lines, git_describe, progress  # noqa: E402
+from scripts.spicerun import Config, RunError, run_bench  # noqa: E402
 
 CONFIG = "signoff/tia.toml"
 NOISE_NOTE = ("The noise is an estimate from .noise on the model bench's gain-stage deck, which carries the "
@@ -77,3 +79,56 @@ def write_page(path, lines, runs):
     (ROOT / path).write_text("\n".join(lines) + "\n")
     progress(f"record: wrote {path}, {len(runs.failures)} failures")
     return 1 if runs.failures else 0
+
+
+class LoopRuns(Runs):
+    """Runs of the model bench, with the rejection loop's corner from ac_bright at the same corner."""
+
+    def __init__(self, out, jobs=2):
+        super().__init__(out, jobs)
+        self.loop_runs = []
+        self.extracted = False
+
+    def extract(self):
+        """Extract the drawn core once, as the runner reads it from build/extracted."""
+        command = ["signoff", "extract", CONFIG, "tia_core"]
+        self.loop_runs.append(f"``{' '.join(command)}``")
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if done.returncode:
+            self.failures.append(f"``{' '.join(command)}`` exited with {done.returncode}: {(done.stdout + done.stderr).strip()[-300:]}")
+        self.extracted = True
+
+    def loop_corner(self, corner, idc):
+        """The rejection loop's corner in Hz from ac_bright at an average light, or None if the run failed."""
+        if not self.extracted:
+            self.extract()
+        folder = ROOT / self.out / f"ac_bright_{corner}"
+        self.loop_runs.append(f"ac_bright at {corner} with idc = {idc * 1e6:g} uA, through the project's runner "
+                              f"(scripts/spicerun.py) in {folder.relative_to(ROOT)}")
+        progress(f"record: ac_bright at {corner}, idc {idc:g} A")
+        try:
+            config = Config()
+            result = run_bench(config, "ac_bright", config.corners[corner], folder, (("idc", idc),))
+        except (RunError, KeyError) as error:
+            self.failures.append(f"ac_bright at {corner} did not run: {error}")
+            return None
+        if result.failed:
+            self.failures.append(f"ac_bright at {corner} failed: {'; '.join(result.errors[:2])}")
+            return None
+        if "f_low_mhz" not in result.figures:
+            self.failures.append(f"ac_bright at {corner} printed no f_low_mhz")
+            return None
+        progress(f"record: f_low {result.figures['f_low_mhz']:.4g} MHz at {corner}")
+        return result.figures["f_low_mhz"] * 1e6
+
+    def loop_lines(self):
+        return ["", "The rejection loop's high-pass corner comes from the ac_bright testbench on the schematic with the "
+                "extracted core (the loop running, the logic held by sources with cal_done high), in these runs:", "",
+                *[f"- {text}" for text in self.loop_runs], "", cpu_sentence()]
+
+
+def cpu_sentence():
+    """CPU time of this process and every process it has waited for, simulations included."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return f"The whole run took {seconds / 60:.1f} CPU-minutes, the simulations included."

@@ -337,3 +337,41 @@ def test_crossings_page_keeps_failures_and_misses(tmp_path):
     assert any("cmp_offset: offset_mv was not printed" in line for line in failures)
     assert "| miss " in text and "| failure " in text
     assert "within the 1 % allowed" in text
+
+
+# Rejection loop and headroom in the plan
+
+def test_conditions_name_their_runs():
+    assert crossings.tag("ac", (("cpd", 6e-13),)) == "ac_cpd_6e-13"
+    assert crossings.tag("dcr_loop", (("idc", 1e-5),)) == "dcr_loop_idc_1e-05"
+    assert crossings.tag("dcr_range", None) == "dcr_range"
+    assert crossings.condition_text((("cpd", 1.2e-12),)) == "cpd 1.2 pF"
+    assert crossings.condition_text((("idc", 5e-4),)) == "idc 500 uA"
+    assert crossings.condition_text(None) == "nominal"
+
+
+def test_plan_holds_the_rejection_loop_and_headroom():
+    config = spicerun.Config()
+    assert {"dcr_range", "dcr_loop", "headroom"} <= {bench for _, bench, _ in crossings.PLAN}
+    assert crossings.row_figures(config, "dcr_range") == ["offset_mv"]
+    assert crossings.row_figures(config, "headroom")[-1] == "headroom_mv"
+    conditions = [condition for _, bench, condition in crossings.PLAN if bench == "dcr_loop"]
+    assert sorted(dict(condition)["idc"] for condition in conditions) == [1e-5, 5e-4]
+    for condition in conditions:
+        limit, verdicts = crossings.judge(config, "dcr_loop", "pm_dcr_deg", dict(condition), 60.0)
+        assert limit == "at least 45 deg" and verdicts == ["pass"]
+
+
+def test_bench_missing_from_the_configuration_fails(tmp_path):
+    config = spicerun.Config()
+    config.benches = {name: entry for name, entry in config.benches.items() if name != "headroom"}
+    result = crossings.task(config, corner(), "headroom", None, tmp_path / "run")()
+    assert result.failed and "no bench headroom" in result.errors[0]
+
+
+def test_listing_runs_nothing(capsys, tmp_path):
+    crossings.main(["--list", "--out", str(tmp_path / "out")])
+    printed = capsys.readouterr().out
+    assert "dcr_loop, idc 10 uA, figures pm_dcr_deg" in printed
+    assert "headroom, nominal, figures headroom_mv" in printed
+    assert not (tmp_path / "out").exists()

@@ -10,8 +10,8 @@ from model import ModelError
 from model.amplifier import Amplifier
 from model.chain import FrontEnd
 from model.link import (PRBS7, PRBS31, bisect, eye, filter_through, nrz, prbs, quality, run_lengths,
-                        worst_quality)
-from model.response import grid, rise_time
+                        with_high_pass, worst_quality)
+from model.response import bandwidth, decibels, grid, high_pass, rise_time
 from model.stage import Stage
 from test_model import TYPICAL
 
@@ -119,3 +119,57 @@ def test_bisection_finds_a_root_and_refuses_a_missing_one():
     assert bisect(lambda x: x * x - 2, 0.0, 2.0) == pytest.approx(math.sqrt(2), rel=1e-12)
     with pytest.raises(ModelError):
         bisect(lambda x: x * x + 1, 0.0, 2.0)
+
+
+# Rejection loop's high-pass
+
+def test_high_pass_is_3_db_down_at_its_corner_and_blocks_dc():
+    corner = 80e3
+    response = high_pass([0.0, corner / 10, corner, 100 * corner], corner)
+    assert response[0] == 0
+    assert decibels(response[1:]) == pytest.approx([-20.043, -3.010, -0.0004], abs=1e-3)
+    with pytest.raises(ModelError):
+        high_pass([1e6], 0.0)
+
+
+def test_high_pass_in_cascade_gives_the_front_end_times_the_high_pass():
+    front_end = FrontEnd(Stage(**TYPICAL), Amplifier(2.3, 28e6, 30e6, [50e9, 60e9]), Amplifier(0.41, 12e6, 12.5e6, [6e9, 120e9]))
+    frequency = grid(1e3, 20e9, 201).f
+    zeros, poles, gain = with_high_pass(*front_end.zeros_poles_gain(), 0.5e6)
+    s = 2j * math.pi * frequency
+    rational = gain * numpy.prod(s[:, None] - zeros, axis=1) / numpy.prod(s[:, None] - poles, axis=1)
+    assert rational == pytest.approx(front_end.transimpedance(frequency) * high_pass(frequency, 0.5e6), rel=1e-6)
+    # The corner leaves the upper band alone
+    assert bandwidth(frequency, rational) == pytest.approx(bandwidth(frequency, front_end.transimpedance(frequency)), rel=1e-3)
+
+
+def test_high_pass_step_decays_with_its_time_constant():
+    corner = 1e6
+    rate = 50e9
+    wave = numpy.concatenate([numpy.zeros(1000), numpy.ones(100000)])
+    output = filter_through(*with_high_pass(numpy.array([]), numpy.array([]), 1.0, corner), wave, rate)
+    after = numpy.arange(100000) / rate
+    assert output[1000:] == pytest.approx(numpy.exp(-2 * math.pi * corner * after), abs=1e-4)
+
+
+def test_high_pass_starts_settled_at_the_given_level():
+    # Held at the average before the record, a balanced pattern stays centred on 0 V, and from the dark it does not
+    bits = prbs(*PRBS7, 127 * 40)
+    wave = nrz(bits, 0.0, 1.0, 20, 4)
+    zeros, poles, gain = with_high_pass(numpy.array([]), numpy.array([-2 * math.pi * 5e9]), 2 * math.pi * 5e9, 10e3)
+    settled = filter_through(zeros, poles, gain, wave, 20 / 400e-12, initial=0.5)
+    dark = filter_through(zeros, poles, gain, wave, 20 / 400e-12, initial=0.0)
+    assert abs(settled.mean()) < 0.01
+    assert dark.mean() > 0.4
+
+
+def test_eye_about_0_v():
+    bits, wave = square_eye()
+    assert eye(wave, bits, 20, 10)["height_0v"] == pytest.approx(0.0, abs=1e-12)
+    centred = eye(wave - 0.5, bits, 20, 10)
+    assert centred["height_0v"] == pytest.approx(1.0)
+    assert centred["width_0v_ui"] == pytest.approx(1.0, abs=1e-9)
+    shifted = eye(wave - 0.3, bits, 20, 10)
+    assert shifted["height_0v"] == pytest.approx(0.6)
+    assert shifted["height"] == pytest.approx(1.0)
+    assert eye(wave + 0.2, bits, 20, 10)["height_0v"] == pytest.approx(-0.4)

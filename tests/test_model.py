@@ -37,6 +37,29 @@ def test_one_pole_falls_3_db_at_its_corner():
     assert bandwidth(FREQUENCY, response, reference=FREQUENCY[0]) == pytest.approx(expected, rel=1e-4)
 
 
+def piecewise_response(corners, levels):
+    # Straight in dB against log frequency between the corners, so the crossings are known exactly
+    decibels = numpy.interp(numpy.log(FREQUENCY), numpy.log(corners), levels)
+    return 10 ** (decibels / 20)
+
+
+def test_bandwidth_is_the_first_fall():
+    # A dip to -6 dB at 2 GHz, 1 dB of peaking at 4 GHz, then the final fall
+    response = piecewise_response([1e6, 1e9, 2e9, 4e9, 20e9], [0, 0, -6, 1, -20])
+    assert bandwidth(FREQUENCY, response) == pytest.approx(math.sqrt(2) * 1e9, rel=1e-6)
+    assert peaking(FREQUENCY, response) == pytest.approx(1.0, abs=0.01)
+
+
+def test_bandwidth_ignores_a_low_corner_below_the_reference():
+    response = piecewise_response([1e6, 10e6, 1e9, 4e9, 20e9], [-10, 0, 0, -6, -20])
+    assert bandwidth(FREQUENCY, response) == pytest.approx(2e9, rel=1e-6)
+
+
+def test_response_that_never_falls_3_db_fails():
+    with pytest.raises(ModelError, match="does not fall 3 dB"):
+        bandwidth(FREQUENCY, piecewise_response([1e6, 20e9], [0, -2]))
+
+
 def test_one_pole_step_rises_in_2_2_tau():
     tau = 100e-12
     time = numpy.linspace(0, 20 * tau, 20001)

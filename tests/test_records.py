@@ -8,6 +8,7 @@ import pytest
 from model.response import quality_for_ber
 from scripts.calibration_record import spreads, trim
 from scripts.sensitivity import sensitivity
+from scripts.prbs_record import UI, noiseless_record, run_droop
 
 NOMINAL = {"dac": {"unit_a": 0.5e-6, "dc_transimpedance_ohm": 1000.0}}
 
@@ -48,3 +49,43 @@ def test_noisy_decisions_spread_the_final_offset():
     spread = still(10.3)
     codes, finals = trim(400, spread, NOMINAL, 1e-3, 1)
     assert numpy.std(finals) > 0.2e-3
+
+
+def test_run_of_31_bits_droops_7_percent_at_1_mhz():
+    assert run_droop(1e6) == pytest.approx(0.075, abs=0.002)
+    assert run_droop(1e6, 1) == pytest.approx(2 * math.pi * 1e6 * UI, rel=2e-3)
+
+
+class FlatFrontEnd:
+    """A front end of 1 kohm and one pole at 5 GHz."""
+
+    def zeros_poles_gain(self, cpd):
+        pole = 2 * math.pi * 5e9
+        return numpy.array([]), numpy.array([-pole]), 1000.0 * pole
+
+
+def test_record_with_the_loop_is_centred_and_droops_over_the_longest_run():
+    count = 1 << 16
+    bits, plain = noiseless_record(FlatFrontEnd(), count, 0.0, 20e-6)
+    _, looped = noiseless_record(FlatFrontEnd(), count, 0.0, 20e-6, 1e6)
+    assert plain.min() == pytest.approx(0.0, abs=1e-6) and plain.max() == pytest.approx(20e-3, rel=1e-3)
+    assert abs(looped.mean()) < 0.5e-3
+
+    # Compare the end of the 31 ones that open PRBS31 with their start, 10 mV above the centre
+    start, end = 20 * 2 - 1, 20 * 31 - 1
+    fall = looped[start] - looped[end]
+    assert fall / 10e-3 == pytest.approx(run_droop(1e6, 29), rel=0.1)
+
+
+def test_prbs_page_marks_a_missing_loop_corner_as_a_failure(tmp_path):
+    from scripts.model_runs import LoopRuns
+    from scripts.prbs_record import page, prbs_record
+    record = {"figures": {"bw_model_ghz": 2.3, "bw_tran_ghz": 2.2, "zt_model_dbohm": 63.7, "in_pa": 5.5},
+              "noise": {"output_rms_v": 0.8e-3}}
+    plain = prbs_record(FlatFrontEnd(), 0.8e-3, 1 << 14, 1)
+    looped = prbs_record(FlatFrontEnd(), 0.8e-3, 1 << 14, 1, 50e3)
+    assert looped["threshold"] == 0.0 and looped["wander_ptp"] > 0
+    assert looped["clean"]["height_0v"] == pytest.approx(plain["clean"]["height"], rel=0.05)
+    text = "\n".join(page(LoopRuns(tmp_path), "ss_hot", record, plain, None, 1 << 14, 1, 0.0, None))
+    assert "| Vertical opening about 0 V without noise (mV)" in text
+    assert text.count("| failure") >= 10

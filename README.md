@@ -128,7 +128,7 @@ The machine must also provide ngspice 45 with XSPICE and d_cosim, Icarus Verilog
 Two commands do all the set-up on a fresh machine:
 
 ```
-make main    # typical-corner eye and trim, with their plots in doc/plots
+make main    # typical-corner eye and trim, with their plots in build/plots
 make test    # pytest of the measurement scripts, then signoff run on each configuration in signoff/
 ```
 
