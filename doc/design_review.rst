@@ -152,6 +152,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - The ac bench and the model's bandwidth take the first fall through -3 dB above 100 MHz, and peaking over the whole sweep
      - pytest of the ac bench's measure lines in ngspice on a test curve with a dip, and of the model's bandwidth on curves that dip and return; signoff sim ac at tt before and after
      - the dip is read at its first fall; every landed curve falls through -3 dB once above 100 MHz, so the figures do not move
+   * - R25
+     - Minor
+     - the 20 chip_cal samples took 252 of 330 minutes of simulation in a clean-clone CI run
+     - chip_cal and chip_cal_light leave the step to the truncation-error control up to 200 ps (50 ps before), save no device-internal nodes and factor with KLU. The print step stays at 10 ps, so the record starts near 0 s as the stress scan requires
+     - the same generated netlists run with the old and the new control block, at tt, ss_hot samples 1 and 2, and chip_cal_light at ss_hot; the CI run's CPU time per bench in the README
+     - code and latch firings identical, offsets within 0.5 uV, stress within 0.23 mV for the worst items; 27 percent fewer Newton iterations, CPU 6.2 to 4.2 minutes at tt and 6.8 to 4.3 at ss_hot, memory 2.6 to 0.65 GB. A step ceiling of 1 ns read the ramp's stress 0.19 mV low and was not taken
    * - R26
      - Serious
      - 1 mA drawn with the loop held: out1 reaches 1.51 to 1.58 V and iin falls below ground

@@ -148,6 +148,9 @@ make record               # the gain stage against a plain resistive load, into 
 make prbs-record          # a long PRBS31 record through the model, into doc/prbs_record.rst
 make sensitivity          # bit error ratio against input current from the model, into doc/sensitivity.rst
 make calibration-record   # the trim over many mismatch draws with the model, into doc/calibration_record.rst
+make bright-eye           # the 0 to 1 mA PRBS7 eye with the rejection loop, into doc/bright_eye.rst
+make bright-steps         # light stepping on from the dark, until the eye opens about 0 V, into doc/bright_steps.rst
+make bright-powerup       # power-up and trim under 1 mA of light, into doc/bright_powerup.rst
 ```
 
 After a whole sign-off run, `make datasheet RUN="..."` writes the datasheet's table and plots and the tables above from build/signoff. The datasheet is doc/datasheet.rst.
