@@ -27,7 +27,9 @@ rrssi rssi 0 5k
 rload outp outn 100
 
 * Factor with KLU, as chip_eye does
-.option klu
+* With KLU the operating point at ff_cold under 200 uA failed every stepping method. A shunt of 1e12 ohm on
+* every node (under 2 pA each) lets it converge.
+.option klu rshunt=1e12
 
 .control
 set filetype=binary
