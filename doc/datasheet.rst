@@ -101,6 +101,8 @@ Two clamps protect the stage from light that the loop has not yet cancelled, dur
 
 In the CI run on commit 67b4426, with the drawn gain stage extracted and dcr from its schematic, the eye about 0 V opens at least 29.0 mV and 0.987 UI with PRBS7 of 0 to 20 uA, and 110.8 mV and 0.947 UI with 0 to 200 uA. The loop's phase margin is at least 70 deg, the dark offset with the DAC at either end of its range is 4.15 mV at most, and rssi is within 9.4 percent of the larger of a tenth of the light and 2 uA over five mismatch samples at ss_hot.
 
+Light that steps on faster than the loop settles is not covered by the rows. In the long records outside CI (the bright-light records in doc/, each naming its commit, run before the last changes to the clamps and the bias line), a step from the dark to 0 to 200 uA opened the eye about 0 V after 1.02 us at tt and not within 1.4 us at ss_hot, and every step overstressed a MOS device before the loop caught up. An eye of 0 to 1 mA, and a power-up under 1 mA, also exceeded the stress limits. Keep the average light within 0.5 mA and let it change slowly against the loop's corner.
+
 The eye about 0 V is the opening at a fixed threshold of 0 V differential: twice the smaller of the least '1' and minus the greatest '0' at the best phase, and the share of the unit interval over which every '1' stays above 0 V and every '0' below it. Its rows, the transimpedance, bandwidth and low-frequency corner under light, the loop's phase margin, the noise with 10 uA of light, the dark offset with the DAC at either end, the rssi error and the stress under light are in the table below.
 
 Performance

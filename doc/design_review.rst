@@ -208,6 +208,8 @@ The rejection loop's offset figures had little margin in the CI run on commit 67
 
 R17 is open for the bias line vnb and the DAC's gate line. Both settle over time constants of about 50 ns after the supply ramp, so the output still drifts by about 1.4 mV in the last 60 ns before the first decision at ss_hot. A faster DAC gate line pumped the MSB group's common source during the ramp (see the failure log), so the line keeps its 20 kohm. The trim's later bits take the drift out, and the offset row holds.
 
+R26's clamps fall short in the long records of bright light, which run outside CI (make bright-eye, bright-steps and bright-powerup, their pages naming their commits). They ran before the last changes of this revision (the collector clamp's faster sense node, the 500 ohm bias line and the DAC's common-source clamps), so they show the design as it stood at those commits and have not been repeated. In the 0 to 1 mA eye the eye about 0 V opens 71 to 76 mV at tt, ss_hot and ff_cold but is shut at ss_cold, and the collector clamp's sense PMOS sees 1.39 to 1.51 V at the first bit. After light steps on from the dark, only the 0 to 200 uA step at tt opens its eye within the 1.3 us record (after 1.02 us), and every step overstresses a MOS device (1.32 to 1.53 V) before the loop has caught up. Powered up under 1 mA, iin falls to 0.07 to 0.26 V and out1 reaches 1.49 V at ff_cold. The rows under light hold at 0.5 mA held from the ramp and at 0 to 200 uA with the loop settled. A light step, and anything beyond 0.5 mA of average light, is outside what the rows cover, and the datasheet says so.
+
 R12 closed by a solver option, not by the budget. chip_eye at ss_hot spent its time in Sparse's matrix ordering (83k fill-ins against 22k at tt), not in time steps. Factored with KLU it takes 3 min 9 s.
 
 R15 leaves one shortfall. The coil's own share is large at 600 fF (17 percent of the bandwidth at tt) but small at 1.2 pF and ss_hot (3 percent), where the input pole dominates. The plain resistive load of the record is sized for the enhanced stage's collector current, and with the longer Rf that matches the transimpedance it settles 6.7 percent lower in current.
