@@ -26,7 +26,7 @@ rload outp outn 100
 .control
 set filetype=binary
 
-* Save every circuit node
+* Save node voltages only
 * The stress scan reads only device terminals, so the inner nodes of the device models are not saved.
 save nointernals
 option klu

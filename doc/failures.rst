@@ -100,3 +100,5 @@ Headroom and start-up
 **The bias line lagged the ramp, and the stronger load lifted out1 under light.** With Mp's lower saturation voltage, out1 under 0.5 mA of light rose further before the collector clamp took over, and Q1 saw 1.506 V at ff_cold (chip_cal_light, nominal sample). The clamp's sense node charged through 100 kohm into 0.6 pF, so its capacitor is now a quarter of that, and Q1 sees 1.45 V. In the same run a level-shift sink of the comparator saw 1.336 V at 108 ns, because vnb settled over about 40 ns behind its 2 kohm filter and left the sinks starved. The filter is now 500 ohm.
 
 **A faster bias line pumped the DAC's common sources under light.** With vnb settling faster, the DAC units' channels formed during the ramp while both steering devices of a group were off, and the group's floating common source reached 1.31 V while iin sat below 0 V, 1.361 V across a steering device at ss_hot (chip_cal_light, nominal sample). Each group's common source now has an NMOS diode to ir, which is off in operation.
+
+**chip_bright lost its operating point at ff_cold.** With the DAC's common-source clamps and the faster bias line, the operating point of chip_bright at ff_cold under 0 to 200 uA failed dynamic and true gmin stepping and source stepping with KLU, in the CI run on commit e613161. A shunt of 1e12 ohm on every node (ngspice's rshunt, under 2 pA a node) lets it converge, and the run gives the same eye and stress figures as before the clamps (106.6 mV about 0 V, 1.263 V, signoff sim at ff_cold).
