@@ -115,7 +115,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - ss_hot and ss_cold: vgp settles through 10 kohm and 8.2 pF (97 to 116 ns) and the DAC's gate line in about 70 ns, so with reset released early the first decision is taken on a drifting output
      - The vgp filter resistor cut to 1 kohm (about 10 ns, its noise pole near 20 MHz) and the DAC gate line's to 2 kohm (about 5 ns). chip_cal releases reset and starts its clock at the end of the 100 ns supply ramp, and takes the untrimmed offset from 130 to 170 ns after release, once settled and before the first decision
      - chip_cal at every corner with five mismatch samples, reset released at the end of the ramp; noise at ss_hot
-     - signoff sim chip_cal at ss_hot on two mismatch samples (2026-12-23, extracted core): final offset 0.48 and 2.77 mV, codes 30 and 31, latch fires 6, worst MOS 1.158 V; at ss_cold on two samples 0.19 and 2.27 mV, tt 1.47 mV and ff_cold 0.74 mV, run while the DAC gate line briefly had 2 kohm. In a run of ss_hot sample 1 to 300 ns, vgp is within 1 mV of its diode at the first decision (293 ns), vnb within 2.4 mV of the reference diode and the DAC gate line within 16 mV of vnb, and the output still drifts by 1.4 mV between 230 and 290 ns. The trim takes that drift out in its later bits, so R17 is closed for vgp and open for vnb and the DAC gate line
+     - signoff sim chip_cal at ss_hot on two mismatch samples (2026-12-23, extracted core): final offset 0.48 and 2.77 mV, codes 30 and 31, latch fires 6, worst MOS 1.158 V; at ss_cold on two samples 0.19 and 2.27 mV, tt 1.47 mV and ff_cold 0.74 mV, run while the DAC gate line briefly had 2 kohm. In a run of ss_hot sample 1 to 300 ns, vgp is within 1 mV of its diode at the first decision (293 ns), vnb within 2.4 mV of the reference diode and the DAC gate line within 16 mV of vnb, and the output still drifts by 1.4 mV between 230 and 290 ns. The trim takes that drift out in its later bits, so R17 was closed for vgp and open for vnb and the DAC gate line. vnb's filter then fell from 2 kohm to 500 ohm (see the failure log), and the CI run holds the trim rows with it
    * - R18
      - Serious
      - ss_cold: Mp had 19 mV between its source-drain and saturation voltages in the dark at mid-code, -3 mV at DAC code 0
@@ -206,7 +206,7 @@ R1's start-up excursion is larger under light. In chip_cal_light at ff_cold, wit
 
 The rejection loop's offset figures had little margin in the CI run on commit 67b4426, dcr_offset 4.15 mV at ss_hot against 5 mV and rssi_err 9.39 percent against 10 percent. With the error amplifier's mirrors and outputs at lower overdrive (R19) they fell to 2.67 mV and 4.0 percent at ss_hot (signoff sim, five samples for rssi).
 
-R17 is open for the bias line vnb and the DAC's gate line. Both settle over time constants of about 50 ns after the supply ramp, so the output still drifts by about 1.4 mV in the last 60 ns before the first decision at ss_hot. A faster DAC gate line pumped the MSB group's common source during the ramp (see the failure log), so the line keeps its 20 kohm. The trim's later bits take the drift out, and the offset row holds.
+R17 is open for the DAC's gate line. It settles over about 50 ns after the supply ramp, behind its 20 kohm, and in the run described in R17's row the output still drifted by about 1.4 mV in the last 60 ns before the first decision at ss_hot. That run had the bias line vnb behind 2 kohm, which also settled over about 40 ns; its filter is now 500 ohm, and the drift with it was not measured again. A faster DAC gate line pumped the MSB group's common source during the ramp (see the failure log), so the line keeps its 20 kohm. The trim's later bits take the drift out, and the offset row holds.
 
 R26's clamps fall short in the long records of bright light, which run outside CI (make bright-eye, bright-steps and bright-powerup, their pages naming their commits). They ran before the last changes of this revision (the collector clamp's faster sense node, the 500 ohm bias line and the DAC's common-source clamps), so they show the design as it stood at those commits and have not been repeated. In the 0 to 1 mA eye the eye about 0 V opens 71 to 76 mV at tt, ss_hot and ff_cold but is shut at ss_cold, and the collector clamp's sense PMOS sees 1.39 to 1.51 V at the first bit. After light steps on from the dark, only the 0 to 200 uA step at tt opens its eye within the 1.3 us record (after 1.02 us), and every step overstresses a MOS device (1.32 to 1.53 V) before the loop has caught up. Powered up under 1 mA, iin falls to 0.07 to 0.26 V and out1 reaches 1.49 V at ff_cold. The rows under light hold at 0.5 mA held from the ramp and at 0 to 200 uA with the loop settled. A light step, and anything beyond 0.5 mA of average light, is outside what the rows cover, and the datasheet says so.
 
