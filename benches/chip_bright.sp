@@ -27,9 +27,9 @@ rrssi rssi 0 5k
 rload outp outn 100
 
 * Factor with KLU, as chip_eye does
-* With KLU the operating point at ff_cold under 200 uA failed every stepping method. A shunt of 1e12 ohm on
-* every node (under 2 pA each) lets it converge.
-.option klu rshunt=1e12
+* With KLU the operating point failed every stepping method at ff_cold under 200 uA, and with a shunt of
+* 1e12 ohm at ss_hot. A shunt of 1e13 ohm on every node (under 0.2 pA each) converges at every corner and level.
+.option klu rshunt=1e13
 
 .control
 set filetype=binary
