@@ -102,3 +102,5 @@ Headroom and start-up
 **A faster bias line pumped the DAC's common sources under light.** With vnb settling faster, the DAC units' channels formed during the ramp while both steering devices of a group were off, and the group's floating common source reached 1.31 V while iin sat below 0 V, 1.361 V across a steering device at ss_hot (chip_cal_light, nominal sample). Each group's common source now has an NMOS diode to ir, which is off in operation.
 
 **chip_bright lost its operating point at ff_cold.** With the DAC's common-source clamps and the faster bias line, the operating point of chip_bright at ff_cold under 0 to 200 uA failed dynamic and true gmin stepping and source stepping with KLU, in the CI run on commit e613161. A shunt of 1e12 ohm on every node (ngspice's rshunt, under 2 pA a node) lets it converge, and the run gives the same eye and stress figures as before the clamps (106.6 mV about 0 V, 1.263 V, signoff sim at ff_cold).
+
+In the CI run on commit cc59d8d the shunt of 1e12 ohm moved the failure to ss_hot under 200 uA. Operating points alone of all eight runs with KLU converged with 1e13 ohm, while 1e11 and 1e14 failed at ss_hot, so the convergence is fragile and the shunt is now 1e13 ohm.

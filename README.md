@@ -117,6 +117,30 @@ The eye at the corner with the least opening and the trim of the first typical s
 The datasheet, doc/datasheet.rst, has every row at each corner with the source of each figure.
 
 
+## CPU time
+
+Each bench's simulation time in the whole .ci/run on commit cc59d8d (clean clone, empty HOME), whose sign-off of signoff/tia.toml failed because one chip_bright operating point did not converge (fixed by the next commits), summed over its runs (corners, capacitances, light levels and mismatch samples) from the times of its run folders' command and log files. Its spec rows took 33 minutes on 8 cores, and the run was stopped during the planted faults. chip_cal took 101 CPU-minutes for its 20 runs, against 133 in the CI run on commit 67b4426. The planted faults' reruns, the model, the logic and the flow are not counted.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| chip_cal | 20 | 101.3 |
+| cmp_offset | 24 | 33.5 |
+| chip_bright | 8 | 29.6 |
+| loop | 20 | 23.2 |
+| chip_eye | 4 | 19.4 |
+| chip_cal_light | 2 | 9.0 |
+| ac | 16 | 7.1 |
+| rssi | 5 | 6.4 |
+| ac_bright | 12 | 2.2 |
+| dcr_range | 4 | 2.1 |
+| noise | 4 | 1.6 |
+| dcr_loop | 8 | 0.8 |
+| headroom | 4 | 0.8 |
+| sparam | 4 | 0.7 |
+| noise_bright | 4 | 0.3 |
+| all | 139 | 237.8 |
+
+
 ## Tools
 
 You need the `signoff` command, the project's sign-off tool, on your PATH. It runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, which the test command prints.
