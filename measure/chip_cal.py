@@ -20,22 +20,23 @@ RELEASE_TOLERANCE = 1e-9
 START_TOLERANCE = 1e-12
 
 
-def window_mean(time, values, start, end):
+def window(time, values, start, end):
+    """Grid and values from start to end, both ends interpolated."""
     if not time[0] <= start < end <= time[-1]:
         raise MeasureError(f"window {start:.4g} s to {end:.4g} s lies outside the run ({time[0]:.4g} s to {time[-1]:.4g} s)")
     inside = (time > start) & (time < end)
     grid = numpy.concatenate(([start], time[inside], [end]))
-    level = numpy.interp(grid, time, values)
+    return grid, numpy.interp(grid, time, values)
+
+
+def window_mean(time, values, start, end):
+    grid, level = window(time, values, start, end)
     return numpy.trapezoid(level, grid) / (end - start)
 
 
 def window_peak(time, values, start, end):
     """Value of largest magnitude from start to end, so that ringing about a small mean is not averaged away."""
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasureError(f"window {start:.4g} s to {end:.4g} s lies outside the run ({time[0]:.4g} s to {time[-1]:.4g} s)")
-    inside = (time > start) & (time < end)
-    grid = numpy.concatenate(([start], time[inside], [end]))
-    level = numpy.interp(grid, time, values)
+    level = window(time, values, start, end)[1]
     return float(level[numpy.argmax(numpy.abs(level))])
 
 
