@@ -33,6 +33,10 @@ rload outp outn 100
 
 .control
 set filetype=binary
+
+* Save node voltages only
+* The stress scan reads only device terminals, so the inner nodes of the device models are not saved.
+save nointernals
 tran 2p 157.4n 0 5p
 write chip_bright.raw
 .endc

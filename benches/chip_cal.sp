@@ -36,5 +36,7 @@ option klu
 * Keep the 10 ps print step, because it puts the first point near 0 s, where the stress scan must start.
 tran 10p 1.1u 0 200p uic
 write chip_cal.raw
+* Keep the output, the done flag and the code apart for the trim plot, since the post removes the full record
+write trim.raw v(outp) v(outn) v(cal_done) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 .endc
 .end

@@ -104,3 +104,8 @@ Headroom and start-up
 **chip_bright lost its operating point at ff_cold.** With the DAC's common-source clamps and the faster bias line, the operating point of chip_bright at ff_cold under 0 to 200 uA failed dynamic and true gmin stepping and source stepping with KLU, in the CI run on commit e613161. A shunt of 1e12 ohm on every node (ngspice's rshunt, under 2 pA a node) lets it converge, and the run gives the same eye and stress figures as before the clamps (106.6 mV about 0 V, 1.263 V, signoff sim at ff_cold).
 
 In the CI run on commit cc59d8d the shunt of 1e12 ohm moved the failure to ss_hot under 200 uA. Operating points alone of all eight runs with KLU converged with 1e13 ohm, while 1e11 and 1e14 failed at ss_hot, so the convergence is fragile and the shunt is now 1e13 ohm.
+
+Sign-off runs
+-------------
+
+**The whole CI ran out of disk.** The trim and bright benches saved every node of the product top, and chip_bright every model's inner nodes too, to a record the post read once and left behind: 205 MB for each of the 20 chip_cal runs and 768 MB for each of the 8 chip_bright runs, about 10 GB in all with chip_cal_light. The whole CI run on commit c37d950 stopped with no space left on the device after 906 s. chip_bright now saves no inner nodes (285 MB, the same figures at tt), and each post removes its record once measured, so only the records of runs in progress are on disk (signoff sim, chip_bright and chip_cal at tt). chip_cal keeps the nine vectors of its trim plot in a small record of their own.

@@ -40,7 +40,7 @@ def plot_eye(folder, out, title="PRBS7 eye, 20 uA, 2.5 Gb/s, tt, schematic"):
 
 
 def plot_trim(folder, out, title="Power-up offset trim, tt, schematic"):
-    plot = read_transient(os.path.join(folder, "chip_cal.raw"))
+    plot = read_transient(os.path.join(folder, "trim.raw"))
     time = plot["time"] * 1e6
     offset = (plot.voltage("outp") - plot.voltage("outn")) * 1e3
 
