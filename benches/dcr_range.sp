@@ -22,6 +22,11 @@ xdut iin outp outn rssi cal_done clk rst_n ibias vdda vddd 0 saccade_rx
 rrssi rssi 0 5k
 rload outp outn 100
 
+* Factor with KLU, as chip_eye does
+* With the default solver the operating point of the swapped-input fault took 22 minutes of gmin stepping at ss_hot
+* in the CI run on commit d979aa0, against 4 s with KLU and the same figures.
+.option klu
+
 .control
 * Offset at code 0, then at code 63, which a trim under light of either sign leaves
 op

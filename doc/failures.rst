@@ -109,3 +109,5 @@ Sign-off runs
 -------------
 
 **The whole CI ran out of disk.** The trim and bright benches saved every node of the product top, and chip_bright every model's inner nodes too, to a record the post read once and left behind: 205 MB for each of the 20 chip_cal runs and 768 MB for each of the 8 chip_bright runs, about 10 GB in all with chip_cal_light. The whole CI run on commit c37d950 stopped with no space left on the device after 906 s. chip_bright now saves no inner nodes (285 MB, the same figures at tt), and each post removes its record once measured, so only the records of runs in progress are on disk (signoff sim, chip_bright and chip_cal at tt). chip_cal keeps the nine vectors of its trim plot in a small record of their own.
+
+**The swapped-input fault stalled the whole CI.** With the rejection loop's error amplifier swapped (the planted fault dcr_swapped), the dark operating point of dcr_range at ss_hot spent 22 minutes in gmin stepping with ngspice's default solver, in the CI run on commit d979aa0, while the other corners took seconds. The fault was caught, but the faults check took 1312 s and the whole run 57 minutes. The bench now factors with KLU, as chip_eye and the trim benches do: the faulted run at ss_hot takes 4 s with the same 61.06 mV, and the design's own figure at ss_hot is unchanged at 2.667 mV (ngspice on the CI run's faulted deck, and signoff sim dcr_range at ss_hot).
