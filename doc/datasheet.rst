@@ -99,7 +99,7 @@ The loop is held while cal_done is low, so the trim decides as before, and it st
 
 Two clamps protect the stage from light that the loop has not yet cancelled, during the supply ramp, a reset or the trim. An npn follower holds iin above about 0.3 V, and a sense PMOS with an npn sink holds out1 within about 0.4 V of the replica's output. Neither conducts with the loop settled at 0 to 200 uA.
 
-In the CI run on commit 67b4426, with the drawn gain stage extracted and dcr from its schematic, the eye about 0 V opens at least 29.0 mV and 0.987 UI with PRBS7 of 0 to 20 uA, and 110.8 mV and 0.947 UI with 0 to 200 uA. The loop's phase margin is at least 70 deg, the dark offset with the DAC at either end of its range is 4.15 mV at most, and rssi is within 9.4 percent of the larger of a tenth of the light and 2 uA over five mismatch samples at ss_hot.
+In the CI run on commit d979aa0, with the drawn gain stage extracted and dcr from its schematic, the eye about 0 V opens at least 28.96 mV and 0.965 UI with PRBS7 of 0 to 20 uA, and 96.4 mV and 0.959 UI with 0 to 200 uA. The loop's phase margin is at least 60 deg, the dark offset with the DAC at either end of its range is 3.01 mV at most, and rssi is within 9.8 percent of the larger of a tenth of the light and 2 uA over five mismatch samples at ss_hot.
 
 Light that steps on faster than the loop settles is not covered by the rows. In the long records outside CI (the bright-light records in doc/, each naming its commit, run before the last changes to the clamps and the bias line), a step from the dark to 0 to 200 uA opened the eye about 0 V after 1.02 us at tt and not within 1.4 us at ss_hot, and every step overstressed a MOS device before the loop caught up. An eye of 0 to 1 mA, and a power-up under 1 mA, also exceeded the stress limits. Keep the average light within 0.5 mA and let it change slowly against the loop's corner.
 
