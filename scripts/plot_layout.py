@@ -23,7 +23,7 @@ SHOWN = [
 CUTS = [(6, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
 LABELS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
 SCALE = (250, 0)
-WIDTH = 1600
+SIZE = 1600
 
 
 def layer_node(index, number, datatype, colour, name, dither=1, frame=None):
@@ -79,11 +79,12 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), layer_node(index, number, datatype, 0x000000, f"text {number}", dither=0))
     view.zoom_fit()
 
-    # Write the image at the drawing's aspect
+    # Write the image at the drawing's aspect, its longer side SIZE pixels
     box = top.dbbox()
-    height = max(300, int(WIDTH * box.height() / box.width()))
-    print(f"plot_layout: drawing {gds} into {png}, {WIDTH} x {height} pixels")
-    view.save_image(png, WIDTH, height)
+    scale = SIZE / max(box.width(), box.height())
+    width, height = max(300, int(scale * box.width())), max(300, int(scale * box.height()))
+    print(f"plot_layout: drawing {gds} into {png}, {width} x {height} pixels")
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
