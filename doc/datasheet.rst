@@ -170,7 +170,7 @@ Five leaf blocks are drawn, each checked alone by DRC, LVS and its own row, and 
      - 4915
      - dac_steps, largest step error at most 0.5 LSB
 
-The coil, the bias, the post-amplifier and output stage, the input buffer, the rejection loop and the logic are not drawn. With wire resistance extracted as well and the npn wiring counted on the drawing, the gain stage loses at most 3.4 percent of bandwidth and 3.0 percent of loop gain at ss_hot and ss_cold (the wiring resistance record, from the layout's extraction).
+The coil, the bias, the post-amplifier and output stage, the input buffer, the rejection loop and the logic are not drawn. With wire resistance extracted as well in every drawn block and the gain stage's npn wiring counted on the drawing, the loop gain falls at most 3.0 percent at ss_hot and ss_cold, and the bandwidth 4.5 to 6.4 percent, more than the 5 percent that the drawing aims at (the wiring resistance record, from the layouts' extractions, on commit 46d7788).
 
 .. image:: plots/tia_core_layout.png
 
