@@ -5,7 +5,7 @@ BUILD_LOGIC := build/logic
 SIM := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl logic layout layout-png setup test main crossings record flow datasheet prbs-record sensitivity calibration-record bright-eye bright-steps bright-powerup resistance-record
+.PHONY: all rtl logic layout layout-png setup test main crossings record flow datasheet prbs-record sensitivity calibration-record bright-eye bright-steps bright-powerup
 
 all: rtl layout
 
@@ -33,17 +33,13 @@ logic:
 flow:
 	python3 flow/sar_cal_flow.py
 
-# Draw every block, every time, since the scripts read the kit's cells
-LAYOUT_SCRIPTS := $(filter-out layout/shapes.py,$(wildcard layout/*.py))
-
+# Draw the gain stage, every time, since the script reads the kit's cells
 layout:
-	@for script in $(LAYOUT_SCRIPTS); do $(KLAYOUT_ENV) klayout -zz -r $$script || exit 1; done
+	$(KLAYOUT_ENV) klayout -zz -r layout/tia_core.py
 
-# Plot every drawn block
-DRAWN := $(patsubst layout/%.py,%,$(LAYOUT_SCRIPTS))
-
+# Plot the gain stage layout
 layout-png: layout
-	@for cell in $(DRAWN); do $(PYTHON_EXE) scripts/plot_layout.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/tia_core.gds doc/plots/tia_core_layout.png
 
 # Install the packages
 setup:
@@ -78,10 +74,6 @@ sensitivity: layout
 
 calibration-record: layout
 	python3 scripts/calibration_record.py -j $(JOBS)
-
-# Extract the drawn blocks with wire resistance too, and compare ac and loop, outside CI
-resistance-record: all
-	python3 scripts/resistance_record.py -j $(JOBS)
 
 # Bright-light records on the schematic with the extracted core, outside CI
 bright-eye: all

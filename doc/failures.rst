@@ -111,14 +111,3 @@ Sign-off runs
 **The whole CI ran out of disk.** The trim and bright benches saved every node of the product top, and chip_bright every model's inner nodes too, to a record the post read once and left behind: 205 MB for each of the 20 chip_cal runs and 768 MB for each of the 8 chip_bright runs, about 10 GB in all with chip_cal_light. The whole CI run on commit c37d950 stopped with no space left on the device after 906 s. chip_bright now saves no inner nodes (285 MB, the same figures at tt), and each post removes its record once measured, so only the records of runs in progress are on disk (signoff sim, chip_bright and chip_cal at tt). chip_cal keeps the nine vectors of its trim plot in a small record of their own.
 
 **The swapped-input fault stalled the whole CI.** With the rejection loop's error amplifier swapped (the planted fault dcr_swapped), the dark operating point of dcr_range at ss_hot spent 22 minutes in gmin stepping with ngspice's default solver, in the CI run on commit d979aa0, while the other corners took seconds. The fault was caught, but the faults check took 1312 s and the whole run 57 minutes. The bench now factors with KLU, as chip_eye and the trim benches do: the faulted run at ss_hot takes 4 s with the same 61.06 mV, and the design's own figure at ss_hot is unchanged at 2.667 mV (ngspice on the CI run's faulted deck, and signoff sim dcr_range at ss_hot).
-
-Drawn blocks
-------------
-
-**LVS kept the DAC's dummies.** The four dummy units at the ends of the DAC's column, gate on vnbf and source and drain on vss, were kept by LVS as extra devices and left vnbf unmatched, while npn dummies with every terminal on vss are dropped. The dummies are now in circuits/idac.spice, where they add the gate capacitance of four units to vnbf (signoff run signoff/idac.toml --only drc,lvs).
-
-**A code sweep by operating points took minutes.** The first dac_steps bench ran one operating point of the whole receiver for each of the 64 codes, 7 minutes at tt with gmin stepping on every one, and vectors made before an op were out of scope after it, because each op opens a new plot. The bench now reads im's and ir's levels from one operating point of the receiver and sweeps the code with dc on the DAC alone (signoff sim signoff/idac.toml dac_steps at tt).
-
-**The DAC's inputs saw unequal wiring.** im ran beside the MSB's common-source line and ir beside the vss trunk, 1.49 fF against 0.47 fF to that line. A vss line left of im at the trunk's distance from ir evens them (5.62 and 6.47 fF of wiring in all, 3.41 and 3.43 fF to vss).
-
-**The wide core wiring cost capacitance.** The first redraw of the gain stage for low resistance used 2.4 um tracks for out, sp and their replicas, which doubled their wiring capacitance (out 71 to 130 fF) and lowered the capacitance-only bandwidth at ss_hot and 600 fF from 2.18 to 2.09 GHz. At 1.6 um with wider gaps, and with out joined down the middle on M5, the bandwidth is 2.07 GHz after every other mend, and the resistance costs at most 3.4 percent (signoff sim ac at ss_hot, and the wiring resistance record).
