@@ -172,7 +172,7 @@ def cpu_table(runs):
     rows = []
     for bench in sorted(os.listdir(spec)):
         folder = os.path.join(spec, bench)
-        if not os.path.isdir(folder) or bench not in SOURCE or SOURCE[bench] != "extracted core" and bench != "cmp_offset":
+        if not os.path.isdir(folder) or SOURCE.get(bench) not in ("extracted core", "schematic"):
             continue
         seconds, count = 0.0, 0
         for run_name in sorted(os.listdir(folder)):
