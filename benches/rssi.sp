@@ -2,7 +2,7 @@ Signal-strength monitor against the light, on the trimmed code
 .include $ROOT/circuits/tia_analog.spice
 .include $ROOT/circuits/saccade_rx.spice
 .include $ROOT/benches/logic_held.spice
-.param cpd=600f idc=0
+.param cpd=600f
 
 * Supplies and bias
 vdda vdda 0 {vdd}
@@ -10,7 +10,7 @@ vddd vddd 0 {vddd}
 iib vdda ibias 100u
 
 * Photodiode through its bond
-ipd pd 0 dc {idc}
+ipd pd 0 dc 0
 cpd pd 0 {cpd}
 rbond pd iin 10
 
@@ -42,21 +42,23 @@ end
 alterparam code = $code
 echo "trimmed code $code"
 
-* Release the loop and step the light, one tenth of it expected at the pin
+* Release the loop and sweep the light, one tenth of it expected at the pin
+* A sweep carries each point from the last, where an operating point from scratch at 500 uA failed at ss_hot
+* with the comparator's blocks extracted.
 alterparam done = 1
+reset
+dc ipd 0 500e-6 10e-6
 set worst = 0
-foreach light 10e-6 20e-6 50e-6 100e-6 200e-6 500e-6
-  alterparam idc = $light
-  reset
-  op
-  let reading = v(rssi)/5e3
-  let expected = $light/10
+foreach step 1 2 5 10 20 50
+  let light = $step*10e-6
+  let reading = v(rssi)[$step]/5e3
+  let expected = light/10
   let scale = expected
   if scale < 2e-6
     let scale = 2e-6
   end
   let error_pct = 100*abs(reading - expected)/scale
-  echo "light $light A: rssi $&reading A, error $&error_pct percent"
+  echo "light $&light A: rssi $&reading A, error $&error_pct percent"
   if error_pct > $worst
     set worst = "$&error_pct"
   end

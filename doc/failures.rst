@@ -115,3 +115,5 @@ Sign-off runs
 **The drawn blocks broke the whole receiver's rows.** With the gain stage redrawn for low wiring resistance and the comparator's preamplifier, its latch and clock gate and the trim DAC simulated from their extractions, the whole CI on commit 46d7788 met 39 of 46 rows (its spec rows took 55 minutes, the whole run 64): chip_cal's worst MOS reached 1.361 V at ff_cold (sample 3) against 1.32 V, and chip_cal_light's 1.357 V; the model's reference run passed its own 5-minute limit at tt; the operating points of dcr_range at ss_cold and of rssi at ss_hot (sample 2) failed; and two planted faults could not be judged, since their rows failed without them. Each block alone had passed DRC, LVS and its own row, and single benches of the receiver had passed at one corner each (cmp_offset at ss_hot with 20 samples, chip_cal at tt and ss_cold). The work was backed out on commit 95f598d and is kept in the history from commit 2fc3d0b to c0cece1, to be brought back one block at a time with the failing benches run at their failing corners.
 
 **KLU lost the swapped-input fault at ss_cold.** With dcr_range factored by KLU, the faulted operating point at code 63 failed at ss_cold (timestep too small after gmin and source stepping), so the fault dcr_swapped could not be judged and the CI run on commit d24186d failed after 2295 s, with every spec row met. The same failure of dcr_range at ss_cold in the run on commit 46d7788 came from this change, not from the drawn blocks. ngspice on the faulted decks of all four corners: the default solver converges at ss_cold in 5 s but took 22 minutes at ss_hot; KLU with gmin at 1e-11 S (ngspice's default is 1e-12) converges at every corner in 8 to 10 s, the fault missing by 61 to 66 mV, and the design's own figures stay the same to six digits (2.08519, 2.66704, 3.01151, 1.55751 mV at tt, ss_hot, ss_cold, ff_cold). A shunt of 1e12 ohm on every node also converged, but moved the design's figures in the fifth digit.
+
+**The rssi bench lost its operating point at 500 uA.** Each light level of the rssi bench was an operating point from scratch. With the comparator's blocks extracted, the one at 500 uA failed at ss_hot in mismatch sample 2 (after gmin and source stepping and a transient op), in the CI run on commit 46d7788 and again in signoff sim rssi at ss_hot. KLU did not help: on the schematics it lost two of the five samples, one of them inside the trim search. The bench now trims by operating points as before and then sweeps the light with dc from 0 to 500 uA in 10 uA steps, each point carried from the last. On the schematics it gives the same error in every sample (9.756 percent at worst, sample 1), and with the blocks drawn every sample converges (signoff sim rssi at ss_hot, five samples, on both trees).
