@@ -5,7 +5,7 @@ BUILD_LOGIC := build/logic
 SIM := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl logic layout layout-png setup test main crossings record flow datasheet prbs-record sensitivity calibration-record bright-eye bright-steps bright-powerup
+.PHONY: all rtl logic layout layout-png setup test main crossings record flow datasheet prbs-record sensitivity calibration-record bright-eye bright-steps bright-powerup resistance-record
 
 all: rtl layout
 
@@ -33,13 +33,17 @@ logic:
 flow:
 	python3 flow/sar_cal_flow.py
 
-# Draw the gain stage, every time, since the script reads the kit's cells
-layout:
-	$(KLAYOUT_ENV) klayout -zz -r layout/tia_core.py
+# Draw every block, every time, since the scripts read the kit's cells
+LAYOUT_SCRIPTS := $(filter-out layout/shapes.py,$(wildcard layout/*.py))
 
-# Plot the gain stage layout
+layout:
+	@for script in $(LAYOUT_SCRIPTS); do $(KLAYOUT_ENV) klayout -zz -r $$script || exit 1; done
+
+# Plot every drawn block
+DRAWN := $(patsubst layout/%.py,%,$(LAYOUT_SCRIPTS))
+
 layout-png: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/tia_core.gds doc/plots/tia_core_layout.png
+	@for cell in $(DRAWN); do $(PYTHON_EXE) scripts/plot_layout.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 
 # Install the packages
 setup:
@@ -74,6 +78,10 @@ sensitivity: layout
 
 calibration-record: layout
 	python3 scripts/calibration_record.py -j $(JOBS)
+
+# Extract the drawn blocks with wire resistance too, and compare ac and loop, outside CI
+resistance-record: all
+	python3 scripts/resistance_record.py -j $(JOBS)
 
 # Bright-light records on the schematic with the extracted core, outside CI
 bright-eye: all

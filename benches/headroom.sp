@@ -36,6 +36,50 @@ evd pw 0 vdda 0 1
 xmp pd1 pg ps pw sg13_lv_pmos w=6u l=0.2u ad=1.08p as=1.17p pd=8u ps=8.7u
 xmpr pdr pg psr pw sg13_lv_pmos w=6u l=0.2u ad=1.08p as=1.17p pd=8u ps=8.7u
 
+* Probes of the comparator's sources, tail and level-shift sinks
+* The preamplifier is drawn and its extraction names its fingers on their own, so each probe is a copy of the
+* schematic's device held at the voltages of its terminals.
+epvpb ppvpb 0 xdut.xana.vpb 0 1
+epvnt ppvnt 0 xdut.xana.vnt 0 1
+epvnb ppvnb 0 xdut.xana.vnb 0 1
+epbp ppbp 0 xdut.xana.xpre.bp 0 1
+epbn ppbn 0 xdut.xana.xpre.bn 0 1
+eptail pptail 0 xdut.xana.xpre.tail 0 1
+epcpp ppcpp 0 xdut.xana.cpp 0 1
+epcpn ppcpn 0 xdut.xana.cpn 0 1
+xpsrcp ppbp ppvpb pw pw sg13_lv_pmos w=64u l=3.2u ng=4 as=10.88e-12 ad=9.6e-12 ps=78.08e-6 pd=65.92e-6
+xpsrcn ppbn ppvpb pw pw sg13_lv_pmos w=64u l=3.2u ng=4 as=10.88e-12 ad=9.6e-12 ps=78.08e-6 pd=65.92e-6
+xptail pptail ppvnt 0 0 sg13_lv_nmos w=100u l=0.5u ng=20 as=15.8e-12 ad=15e-12 ps=124e-6 pd=118e-6
+xpshp ppcpp ppvnb 0 0 sg13_lv_nmos w=17u l=12u ng=2 as=2.89e-12 ad=2.55e-12 ps=20.74e-6 pd=17.51e-6
+xpshn ppcpn ppvnb 0 0 sg13_lv_nmos w=17u l=12u ng=2 as=2.89e-12 ad=2.55e-12 ps=20.74e-6 pd=17.51e-6
+
+* Probes of the post-amplifier's tail and the output stage's sinks
+* Both blocks are drawn and their extractions split each device into fingers, so the probes copy the schematic's
+* devices as above.
+eppt pptpost 0 xdut.xana.xpost.tail 0 1
+eppe ppep 0 xdut.xana.xbuf.ep 0 1
+eppn ppen 0 xdut.xana.xbuf.en 0 1
+xppt pptpost ppvnt 0 0 sg13_lv_nmos w=480u l=0.5u ng=96 ad=72p as=73.5p pd=566u ps=563u
+xpsp ppep ppvnb 0 0 sg13_lv_nmos w=200u l=1u ng=20 ad=30p as=33p pd=220u ps=240u
+xpsn ppen ppvnb 0 0 sg13_lv_nmos w=200u l=1u ng=20 ad=30p as=33p pd=220u ps=240u
+
+* Probes of one DAC unit a group
+* The DAC is drawn too, and its extraction renumbers the units, so each probe copies a unit's geometry
+* and is held at its group's common source and the filtered gate line.
+egdac pgdac 0 xdut.xana.xdac.vnbf 0 1
+es0 psdac0 0 xdut.xana.xdac.s0 0 1
+xdu0 psdac0 pgdac 0 0 sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+es1 psdac1 0 xdut.xana.xdac.s1 0 1
+xdu1 psdac1 pgdac 0 0 sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+es2 psdac2 0 xdut.xana.xdac.s2 0 1
+xdu2 psdac2 pgdac 0 0 sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+es3 psdac3 0 xdut.xana.xdac.s3 0 1
+xdu3 psdac3 pgdac 0 0 sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+es4 psdac4 0 xdut.xana.xdac.s4 0 1
+xdu4 psdac4 pgdac 0 0 sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+es5 psdac5 0 xdut.xana.xdac.s5 0 1
+xdu5 psdac5 pgdac 0 0 sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+
 .control
 * Margin of each device: its drain-source voltage less its saturation voltage (PSP's vdss), in mV.
 * Diodes, switches, the latch and the logic are left out, since none is meant to be saturated. So is xmov in
@@ -46,12 +90,11 @@ set qs = "[vdss]"
 * Held in every state: the load, every tail and sink of the bias, the amplifiers and the DAC, one unit of
 * each DAC group, and the rejection loop's bias, error amplifier and Mdn
 set probes = ( xmp.nsg13_lv_pmos xmpr.nsg13_lv_pmos )
+set probes = ( $probes xpsrcp.nsg13_lv_pmos xpsrcn.nsg13_lv_pmos xptail.nsg13_lv_nmos xpshp.nsg13_lv_nmos xpshn.nsg13_lv_nmos )
+set probes = ( $probes xdu0.nsg13_lv_nmos xdu1.nsg13_lv_nmos xdu2.nsg13_lv_nmos )
+set probes = ( $probes xdu3.nsg13_lv_nmos xdu4.nsg13_lv_nmos xdu5.nsg13_lv_nmos )
+set probes = ( $probes xppt.nsg13_lv_nmos xpsp.nsg13_lv_nmos xpsn.nsg13_lv_nmos )
 set always = ( xbias.xmn1.nsg13_lv_nmos xbias.xmn2.nsg13_lv_nmos xbias.xmn3.nsg13_lv_nmos )
-set always = ( $always xpost.xmt.nsg13_lv_nmos xbuf.xmsp.nsg13_lv_nmos xbuf.xmsn.nsg13_lv_nmos )
-set always = ( $always xpre.xsrcp.nsg13_lv_pmos xpre.xsrcn.nsg13_lv_pmos xpre.xtail.nsg13_lv_nmos )
-set always = ( $always xpre.xshsinkp.nsg13_lv_nmos xpre.xshsinkn.nsg13_lv_nmos )
-set always = ( $always xdac.xmu0_0.nsg13_lv_nmos xdac.xmu1_0.nsg13_lv_nmos xdac.xmu2_0.nsg13_lv_nmos )
-set always = ( $always xdac.xmu3_0.nsg13_lv_nmos xdac.xmu4_0.nsg13_lv_nmos xdac.xmu5_0.nsg13_lv_nmos )
 set always = ( $always xdcr.xmt.nsg13_lv_pmos xdcr.xn1c.nsg13_lv_nmos xdcr.xpaw1.nsg13_lv_pmos )
 set always = ( $always xdcr.xn2w1.nsg13_lv_nmos xdcr.xnh.nsg13_lv_nmos xdcr.xnud.nsg13_lv_nmos )
 set always = ( $always xdcr.xnref.nsg13_lv_nmos xdcr.xpov.nsg13_lv_pmos xdcr.xpbl.nsg13_lv_pmos )

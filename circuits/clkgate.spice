@@ -4,12 +4,14 @@
 
 * buffer the clock
 * The caps on ckb and ckd slow their edges, because a fast edge kicks the next node past vddl.
+* ckd's is four times ckb's, because the clock's falling edge and cmp_en's rising edge arrive together and the
+* drawn wiring couples both into ckd, which rose to 1.36 V with the smaller cap.
 xinv1n ckb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
 xinv1p ckb clk vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
 xinv2n ckd ckb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
 xinv2p ckd ckb vddl vddl sg13_lv_pmos w=2u l=0.13u as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
 xslowckb ckb vss cap_cmim w=3e-6 l=3e-6
-xslowckd ckd vss cap_cmim w=3e-6 l=3e-6
+xslowckd ckd vss cap_cmim w=3e-6 l=12e-6
 
 * latch enable while the clock is low
 * The cap on lat absorbs the charge of the switches, and the cap on latb keeps its edge from kicking enl past vddl.

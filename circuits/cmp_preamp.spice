@@ -418,14 +418,6 @@ xshiftn cn outn vss rppd w=2e-6 l=107.5e-6 ; 14 kohm
 xshsinkp outp vnb vss vss sg13_lv_nmos w=17u l=12u ng=2 as=2.89e-12 ad=2.55e-12 ps=20.74e-6 pd=17.51e-6
 xshsinkn outn vnb vss vss sg13_lv_nmos w=17u l=12u ng=2 as=2.89e-12 ad=2.55e-12 ps=20.74e-6 pd=17.51e-6
 
-* wire loads along the 192 units
-xwirecp cp vss cparasitic c=20f
-xwirecn cn vss cparasitic c=20f
-xwirebp bp vss cparasitic c=20f
-xwirebn bn vss cparasitic c=20f
-xwireop outp vss cparasitic c=10f
-xwireon outn vss cparasitic c=10f
-
 * hold the latch inputs
 * Alone on the 14 kohm shift, the StrongARM's gates take a kick of about 0.2 V at each clock edge.
 * A bypass across each shift resistor ties the gate to its collector at speed, and the collector

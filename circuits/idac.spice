@@ -142,6 +142,13 @@ xmu5_30 s5 vnbf vss vss sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1
 xmu5_31 s5 vnbf vss vss sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 xmsm5 im dt5 s5 vss sg13_lv_nmos w=2.4u l=0.5u ad=0.72p as=0.72p pd=5.4u ps=5.4u
 xmsr5 ir db5 s5 vss sg13_lv_nmos w=2.4u l=0.5u ad=0.72p as=0.72p pd=5.4u ps=5.4u
+* Dummies at both ends of the unit column
+* The column's gate poly runs on through them, so they sit on vnbf with source and drain on vss.
+xmud0 vss vnbf vss vss sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+xmud1 vss vnbf vss vss sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+xmud2 vss vnbf vss vss sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+xmud3 vss vnbf vss vss sg13_lv_nmos w=0.4u l=15u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+
 * Clamp the common sources
 * While the supplies ramp, both steering devices of a group can be off as the units' channels form, and the
 * charge that the channels draw pumped a floating common source to 1.36 V under light (ss_hot). Each diode

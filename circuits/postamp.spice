@@ -14,5 +14,4 @@ xrl1 vdda outn vss rppd w=4u l=1.2u
 xrl2 vdda outp vss rppd w=4u l=1.2u
 * 1.5 mA tail
 xmt tail vnt vss vss sg13_lv_nmos w=480u l=0.5u ng=96 ad=72p as=73.5p pd=566u ps=563u
-xct tail vss cparasitic c=20f
 .ends postamp

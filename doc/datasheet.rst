@@ -144,9 +144,51 @@ The sensitivity curve is from the model. It adds the output noise from .noise to
 Layout
 ------
 
-The gain stage, its load transistors, its feedback resistors and the replica are drawn in one cell, tia_core, with matched devices side by side. The coil, the bias, the post-amplifier, the DAC, the comparator, the rejection loop and the logic are not drawn.
+Seven leaf blocks are drawn, each checked alone by DRC, LVS and its own row, and simulated from its capacitance extraction in every bench of the whole receiver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Row on the block alone
+   * - tia_core
+     - 134.4 x 101.5
+     - 13642
+     - core_pm, main loop phase margin at least 45 deg
+   * - cmp_preamp
+     - 208.0 x 339.9
+     - 70691
+     - preamp_gain, at least 8 at every corner
+   * - strongarm with clkgate
+     - 49.3 x 71.7 and 49.5 x 35.0
+     - 3536 and 1732
+     - latch_decision, at most 1 ns at ss_cold with 1 mV, not met: 2.459 ns drawn, 1.472 ns on the schematics
+   * - idac
+     - 84.7 x 58.0
+     - 4915
+     - dac_steps, largest step error at most 0.5 LSB
+   * - postamp with outbuf
+     - 96.6 x 38.4 and 96.6 x 37.8
+     - 3712 and 3656
+     - postamp_bw, bandwidth into 100 ohm at least 4 GHz
+
+The coil, the bias, the reference filter, the input buffer, the rejection loop and the logic are not drawn. With wire resistance extracted as well in every drawn block and the gain stage's npn wiring counted on the drawing, the loop gain falls at most 3.0 percent at ss_hot and ss_cold, and the bandwidth 4.5 to 6.4 percent, more than the 5 percent that the drawing aims at (the wiring resistance record, from the layouts' extractions, on commit 46d7788).
 
 .. image:: plots/tia_core_layout.png
+
+.. image:: plots/cmp_preamp_layout.png
+
+.. image:: plots/idac_layout.png
+
+.. image:: plots/strongarm_layout.png
+
+.. image:: plots/clkgate_layout.png
+
+.. image:: plots/postamp_layout.png
+
+.. image:: plots/outbuf_layout.png
 
 Reproducing the figures
 -----------------------

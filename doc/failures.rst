@@ -112,8 +112,20 @@ Sign-off runs
 
 **The swapped-input fault stalled the whole CI.** With the rejection loop's error amplifier swapped (the planted fault dcr_swapped), the dark operating point of dcr_range at ss_hot spent 22 minutes in gmin stepping with ngspice's default solver, in the CI run on commit d979aa0, while the other corners took seconds. The fault was caught, but the faults check took 1312 s and the whole run 57 minutes. The bench now factors with KLU, as chip_eye and the trim benches do: the faulted run at ss_hot takes 4 s with the same 61.06 mV, and the design's own figure at ss_hot is unchanged at 2.667 mV (ngspice on the CI run's faulted deck, and signoff sim dcr_range at ss_hot).
 
-**The drawn blocks broke the whole receiver's rows.** With the gain stage redrawn for low wiring resistance and the comparator's preamplifier, its latch and clock gate and the trim DAC simulated from their extractions, the whole CI on commit 46d7788 met 39 of 46 rows (its spec rows took 55 minutes, the whole run 64): chip_cal's worst MOS reached 1.361 V at ff_cold (sample 3) against 1.32 V, and chip_cal_light's 1.357 V; the model's reference run passed its own 5-minute limit at tt; the operating points of dcr_range at ss_cold and of rssi at ss_hot (sample 2) failed; and two planted faults could not be judged, since their rows failed without them. Each block alone had passed DRC, LVS and its own row, and single benches of the receiver had passed at one corner each (cmp_offset at ss_hot with 20 samples, chip_cal at tt and ss_cold). The work was backed out on commit 95f598d and is kept in the history from commit 2fc3d0b to c0cece1, to be brought back one block at a time with the failing benches run at their failing corners.
+**The drawn blocks broke the whole receiver's rows.** With the gain stage redrawn for low wiring resistance and the comparator's preamplifier, its latch and clock gate and the trim DAC simulated from their extractions, the whole CI on commit 46d7788 met 39 of 46 rows (its spec rows took 55 minutes, the whole run 64): chip_cal's worst MOS reached 1.361 V at ff_cold (sample 3) against 1.32 V, and chip_cal_light's 1.357 V; the model's reference run passed its own 5-minute limit at tt; the operating points of dcr_range at ss_cold and of rssi at ss_hot (sample 2) failed; and two planted faults could not be judged, since their rows failed without them. Each block alone had passed DRC, LVS and its own row, and single benches of the receiver had passed at one corner each (cmp_offset at ss_hot with 20 samples, chip_cal at tt and ss_cold). The work was backed out on commit 95f598d and brought back after each failure was run alone at its corner: dcr_range at ss_cold failed from the KLU change made before the blocks, the model's reference and rssi lost operating points that the bench methods now find (KLU for the reference, a dc sweep of the light for rssi), and the stress came from the drawn clock gate (below).
 
 **KLU lost the swapped-input fault at ss_cold.** With dcr_range factored by KLU, the faulted operating point at code 63 failed at ss_cold (timestep too small after gmin and source stepping), so the fault dcr_swapped could not be judged and the CI run on commit d24186d failed after 2295 s, with every spec row met. The same failure of dcr_range at ss_cold in the run on commit 46d7788 came from this change, not from the drawn blocks. ngspice on the faulted decks of all four corners: the default solver converges at ss_cold in 5 s but took 22 minutes at ss_hot; KLU with gmin at 1e-11 S (ngspice's default is 1e-12) converges at every corner in 8 to 10 s, the fault missing by 61 to 66 mV, and the design's own figures stay the same to six digits (2.08519, 2.66704, 3.01151, 1.55751 mV at tt, ss_hot, ss_cold, ff_cold). A shunt of 1e12 ohm on every node also converged, but moved the design's figures in the fifth digit.
 
 **The rssi bench lost its operating point at 500 uA.** Each light level of the rssi bench was an operating point from scratch. With the comparator's blocks extracted, the one at 500 uA failed at ss_hot in mismatch sample 2 (after gmin and source stepping and a transient op), in the CI run on commit 46d7788 and again in signoff sim rssi at ss_hot. KLU did not help: on the schematics it lost two of the five samples, one of them inside the trim search. The bench now trims by operating points as before and then sweeps the light with dc from 0 to 500 uA in 10 uA steps, each point carried from the last. On the schematics it gives the same error in every sample (9.756 percent at worst, sample 1), and with the blocks drawn every sample converges (signoff sim rssi at ss_hot, five samples, on both trees).
+Drawn blocks
+------------
+
+**LVS kept the DAC's dummies.** The four dummy units at the ends of the DAC's column, gate on vnbf and source and drain on vss, were kept by LVS as extra devices and left vnbf unmatched, while npn dummies with every terminal on vss are dropped. The dummies are now in circuits/idac.spice, where they add the gate capacitance of four units to vnbf (signoff run signoff/idac.toml --only drc,lvs).
+
+**A code sweep by operating points took minutes.** The first dac_steps bench ran one operating point of the whole receiver for each of the 64 codes, 7 minutes at tt with gmin stepping on every one, and vectors made before an op were out of scope after it, because each op opens a new plot. The bench now reads im's and ir's levels from one operating point of the receiver and sweeps the code with dc on the DAC alone (signoff sim signoff/idac.toml dac_steps at tt).
+
+**The DAC's inputs saw unequal wiring.** im ran beside the MSB's common-source line and ir beside the vss trunk, 1.49 fF against 0.47 fF to that line. A vss line left of im at the trunk's distance from ir evens them (5.62 and 6.47 fF of wiring in all, 3.41 and 3.43 fF to vss).
+
+**The drawn clock gate lifted ckd past the stress limit.** In chip_cal at ff_cold the worst MOS was the clock gate's hold switch, whose gate ckd rose to 1.361 V (sample 3) while vddl sat at 1.245 V. The clock's falling edge raises ckb and the logic raises cmp_en in the same 40 ps, and the drawing couples both into ckd (3.3 fF from ckb and 1.5 fF from en, against about 45 fF on ckd), which its 2 um PMOS cannot hold down that fast. Moving en's track away from ckd gave 1.355 V, and twice the capacitor on ckd 1.333 V, since most of the coupling is in the stubs and device heads rather than the tracks. With en and ckb both kept off ckd's neighbours and ckd's capacitor at 3 by 12 um, four times ckb's, chip_cal at ff_cold gives 1.311 V (three samples) and chip_cal_light 1.305 V, the worst device now the latch's own (signoff sim at ff_cold, with tia_core, cmp_preamp, idac, strongarm and clkgate drawn). ckd only steers the enable latch, so the latch's decision time is unchanged (2.452 ns at ss_cold, as before within 7 ps).
+
+**The wide core wiring cost capacitance.** The first redraw of the gain stage for low resistance used 2.4 um tracks for out, sp and their replicas, which doubled their wiring capacitance (out 71 to 130 fF) and lowered the capacitance-only bandwidth at ss_hot and 600 fF from 2.18 to 2.09 GHz. At 1.6 um with wider gaps, and with out joined down the middle on M5, the bandwidth is 2.07 GHz after every other mend, and the resistance costs at most 3.4 percent (signoff sim ac at ss_hot, and the wiring resistance record).

@@ -163,7 +163,19 @@ make test    # pytest of the measurement scripts, then signoff run on each confi
 
 CI runs `bash .ci/run`, which calls `make test`.
 
-The gain stage tia_core is drawn by `make layout` into build/gds/tia_core.gds, and `make layout-png` plots it in doc/plots/tia_core_layout.png. `signoff run signoff/core.toml` checks the drawing (DRC, LVS, capacitance extraction) and holds its main loop's phase margin to the specification, and every bench of signoff/tia.toml simulates the extracted stage in place of its schematic.
+`make layout` runs every script in layout/, each drawing one leaf block into build/gds/, and `make layout-png` plots each into doc/plots/. Every drawn block has its layout key in signoff/tia.toml, so every bench of the whole receiver simulates its capacitance extraction in place of its schematic, and a configuration of kind analog of its own (DRC, LVS, extraction, and one row on the block alone). The other blocks (bias, ls_coil, ref_lpf, inbuf and dcr) are simulated from their schematics, with estimated wire loads where they have them.
+
+| Block | Size (um) | Area (um2) | Matching | Configuration and row | Plot |
+|---|---|---|---|---|---|
+| tia_core | 134.4 x 101.5 | 13642 | main and replica units interleaved, npn and PMOS dummies at the ends, vss shields between main and replica tracks | signoff/core.toml, core_pm (the specification's) | doc/plots/tia_core_layout.png |
+| cmp_preamp | 208.0 x 339.9 | 70691 | 384 pair units in a common-centroid array inside a ring of 84 dummies, followers, sources and sinks in p n n p order | signoff/cmp_preamp.toml, preamp_gain at least 8 | doc/plots/cmp_preamp_layout.png |
+| strongarm | 49.3 x 71.7 | 3536 | input pair and both cross-coupled pairs common-centroid with dummies, buffers, precharge and SR latch mirror-symmetric | signoff/strongarm.toml, latch_decision at most 1 ns at ss_cold, not met (2.459 ns, on the pending list) | doc/plots/strongarm_layout.png |
+| clkgate | 49.5 x 35.0 | 1732 | none needed, its capacitors beside the rows, ckd's track kept clear of en and ckb | with strongarm | doc/plots/clkgate_layout.png |
+| idac | 84.7 x 58.0 | 4915 | every unit its own device in one column, groups interleaved about the centre row, two dummies at each end | signoff/idac.toml, dac_steps at most 0.5 LSB over ten mismatch samples | doc/plots/idac_layout.png |
+| postamp | 96.6 x 38.4 | 3712 | pair units A B B A A B B A between npn dummies, loads side by side, the tail one NMOS of 96 fingers | signoff/postamp.toml, postamp_bw at least 4 GHz into 100 ohm, with outbuf | doc/plots/postamp_layout.png |
+| outbuf | 96.6 x 37.8 | 3656 | follower units A B B A A B B A between npn dummies, sinks in p n n p order with the series resistors between them | with postamp | doc/plots/outbuf_layout.png |
+
+Sizes are what `make layout` prints and areas are the figures of each configuration's DRC check, run while the blocks were drawn. The gain stage's wiring is drawn for low resistance (via arrays, an emitter rail on two metals tapped onto an M5 plane, out joined down the middle). The sign-off extracts capacitance only, and `make resistance-record` extracts the drawn blocks with resistance too and compares ac and loop at ss_hot and ss_cold (doc/resistance_record.rst).
 
 ![Gain stage layout](doc/plots/tia_core_layout.png)
 
@@ -194,7 +206,7 @@ After a whole sign-off run, `make datasheet RUN="..."` writes the datasheet's ta
 | verif/ | The trim logic's testbench and reset test |
 | flow/ | The OpenROAD flow configuration, constraints and script for the trim logic |
 | model/ | The Python model of the front end and its command bench |
-| layout/ | The klayout.db script that draws the gain stage tia_core |
+| layout/ | The klayout.db scripts that draw the leaf blocks, one a block, with their shared drawing primitives (shapes.py) |
 | benches/ | ngspice testbenches |
 | measure/ | Post scripts that turn bench output into figures |
 | tests/ | pytest tests of the post scripts, with their inputs in tests/cases/ |
