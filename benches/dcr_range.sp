@@ -22,12 +22,10 @@ xdut iin outp outn rssi cal_done clk rst_n ibias vdda vddd 0 saccade_rx
 rrssi rssi 0 5k
 rload outp outn 100
 
-* Factor with KLU, as chip_eye does, with gmin at 1e-11 S across each junction
-* With the default solver the operating point of the swapped-input fault took 22 minutes of gmin stepping at ss_hot
-* in the CI run on commit d979aa0, against 4 s with KLU and the same figures. With KLU alone its code-63 point
-* failed at ss_cold (CI run on commit d24186d); gmin at 1e-11 S lets it converge in 8 s, and leaves the design's
-* figures the same to six digits at tt, ss_hot, ss_cold and ff_cold.
-.option klu gmin=1e-11
+* Keep ngspice's default solver
+* With the blocks drawn, KLU lost the code-63 point of the design at ss_hot and ss_cold (CI run on commit 84df7f0),
+* with or without gmin at 1e-11 S or a 1e13 ohm shunt on every node, while the default solver finds both points of
+* the design and of the swapped-input fault at every corner in 15 to 28 s.
 
 .control
 * Offset at code 0, then at code 63, which a trim under light of either sign leaves

@@ -129,3 +129,5 @@ Drawn blocks
 **The drawn clock gate lifted ckd past the stress limit.** In chip_cal at ff_cold the worst MOS was the clock gate's hold switch, whose gate ckd rose to 1.361 V (sample 3) while vddl sat at 1.245 V. The clock's falling edge raises ckb and the logic raises cmp_en in the same 40 ps, and the drawing couples both into ckd (3.3 fF from ckb and 1.5 fF from en, against about 45 fF on ckd), which its 2 um PMOS cannot hold down that fast. Moving en's track away from ckd gave 1.355 V, and twice the capacitor on ckd 1.333 V, since most of the coupling is in the stubs and device heads rather than the tracks. With en and ckb both kept off ckd's neighbours and ckd's capacitor at 3 by 12 um, four times ckb's, chip_cal at ff_cold gives 1.311 V (three samples) and chip_cal_light 1.305 V, the worst device now the latch's own (signoff sim at ff_cold, with tia_core, cmp_preamp, idac, strongarm and clkgate drawn). ckd only steers the enable latch, so the latch's decision time is unchanged (2.452 ns at ss_cold, as before within 7 ps).
 
 **The wide core wiring cost capacitance.** The first redraw of the gain stage for low resistance used 2.4 um tracks for out, sp and their replicas, which doubled their wiring capacitance (out 71 to 130 fF) and lowered the capacitance-only bandwidth at ss_hot and 600 fF from 2.18 to 2.09 GHz. At 1.6 um with wider gaps, and with out joined down the middle on M5, the bandwidth is 2.07 GHz after every other mend, and the resistance costs at most 3.4 percent (signoff sim ac at ss_hot, and the wiring resistance record).
+
+**KLU lost dcr_range's code-63 point once the blocks were drawn.** In the CI run on commit 84df7f0, with all seven blocks drawn, dcr_range with KLU and gmin at 1e-11 S failed its code-63 operating point at ss_hot and ss_cold, and the whole spec took 3811 s with every other row met. ngspice on that run's four decks and on the swapped-input fault's four decks, each with five solver settings: the default solver converged on all eight in 15 to 28 s, the default solver with gmin at 1e-11 S on all eight but took 138 s at ss_cold, and KLU with gmin at 1e-10 S, with a 1e13 ohm shunt, or with both the shunt and gmin at 1e-11 S each lost one deck. The bench is back on the default solver, which also stalled the fault for 22 minutes at ss_hot before the blocks were drawn, so its operating points stay fragile. A sweep of all six bits together from code 0 to code 63 by dc was tried too, and failed at three quarters of the way at every corner, where every bit driver sits between its levels.
