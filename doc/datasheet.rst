@@ -110,10 +110,9 @@ Performance
 
 The table below holds every row of the specification and of the project's own rows, with the worst figure at each corner. Where a row is held over several photodiode capacitances or mismatch samples, each corner shows the value that decides the row there. The Source column says where each figure comes from:
 
-- extracted core: the whole receiver, with the drawn gain stage (tia_core) simulated from its capacitance extraction and every other block from its schematic with estimated wire loads;
+- extracted blocks: the whole receiver, or the comparator with the output stage that drives it, with the seven drawn blocks (tia_core, cmp_preamp, strongarm, clkgate, idac, postamp and outbuf) simulated from their capacitance extractions and the others (bias, ls_coil, ref_lpf, inbuf and dcr) from their schematics with estimated wire loads;
 - extracted layout: the drawn gain stage alone, from its extraction;
-- schematic: the comparator and the output stage from their schematics;
-- model: the Python model of the front end, fitted at that corner to block simulations with the extracted gain stage;
+- model: the Python model of the front end, fitted at that corner to block simulations with the drawn blocks extracted;
 - RTL in Icarus: the trim logic's own testbench;
 - routed logic: the trim logic routed by the OpenROAD flow for the sg13g2 cells, timed with the slow and fast Liberty corners and a 5 percent derate.
 
@@ -174,7 +173,7 @@ Seven leaf blocks are drawn, each checked alone by DRC, LVS and its own row, and
      - 3712 and 3656
      - postamp_bw, bandwidth into 100 ohm at least 4 GHz
 
-The coil, the bias, the reference filter, the input buffer, the rejection loop and the logic are not drawn. With wire resistance extracted as well in every drawn block and the gain stage's npn wiring counted on the drawing, the loop gain falls at most 3.0 percent at ss_hot and ss_cold, and the bandwidth 4.5 to 6.4 percent, more than the 5 percent that the drawing aims at (the wiring resistance record, from the layouts' extractions, on commit 46d7788).
+The coil, the bias, the reference filter, the input buffer, the rejection loop and the logic are not drawn. With wire resistance extracted as well in every drawn block and the gain stage's npn wiring counted on the drawing, the loop gain falls at most 3.0 percent at ss_hot and ss_cold, and the bandwidth 4.9 to 7.1 percent, more than the 5 percent that the drawing aims at (the wiring resistance record, from the layouts' extractions, on commit c5f7256).
 
 .. image:: plots/tia_core_layout.png
 

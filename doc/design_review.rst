@@ -139,7 +139,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - the extraction is of capacitance only, and the core's single cuts, 0.4 um tracks and single emitter stub added about 4.3 ohm to the main stage's emitters. Extracted with resistance, the bandwidth at ss_hot and 600 fF fell from 2.25 to 1.98 GHz, and to 1.78 GHz with the emitter network
      - The core is redrawn on the cut grid: via arrays on every terminal, each PMOS strip on its own M2 with a via column (sources up, drains down toward the stage), the emitters on an M3 and M4 rail tapped at every unit onto an M5 plane that carries vss, npn dummies at both ends of the row, out and outr joined down the middle on wide M5 with a vss strap between them, vss shields between main and replica tracks in every channel, resistor heads on pads that take via arrays, and the dummy photodiode's plate reached on TopMetal1. The sign-off keeps its capacitance-only extraction
      - make resistance-record: ac and loop at ss_hot and ss_cold, 600 fF and 1.2 pF, with the capacitance-only extraction, with resistance, and with resistance and the npn wiring counted on the drawing (doc/resistance_record.rst, its commit named there)
-     - with the gain stage alone drawn (record on commit 2fc24f6 with its drawing uncommitted), bandwidth at most 3.4 percent and loop gain at most 3.0 percent lower with resistance and the npn wiring (ss_cold, 1.2 pF). With the comparator and the DAC drawn too (record on commit 46d7788), loop gain stays within 3.0 percent, but bandwidth falls 5.18 to 6.43 percent at three of the four points (worst ss_cold, 600 fF), so R21 stays open for the resistance of the newly drawn blocks on the output nodes; hand-counted wiring of the main stage 0.37 ohm in the emitters, 0.99 ohm in the bases and 0.71 ohm in the collectors. The wider wiring costs capacitance: the capacitance-only bandwidth at ss_hot and 600 fF is 2.07 GHz against 2.18 GHz with the old drawing (signoff sim ac at ss_hot), and the core grows from 6521 to 13642 um2
+     - with the gain stage alone drawn (record on commit 2fc24f6 with its drawing uncommitted), bandwidth at most 3.4 percent and loop gain at most 3.0 percent lower with resistance and the npn wiring (ss_cold, 1.2 pF). With the comparator and the DAC drawn too (record on commit 46d7788), loop gain stays within 3.0 percent, but bandwidth falls 5.18 to 6.43 percent at three of the four points (worst ss_cold, 600 fF), and with the post-amplifier and output stage drawn as well (record on commit c5f7256) 4.85 to 7.11 percent, so R21 stays open for the resistance of the other drawn blocks on the signal path; hand-counted wiring of the main stage 0.37 ohm in the emitters, 0.99 ohm in the bases and 0.71 ohm in the collectors. The wider wiring costs capacitance: the capacitance-only bandwidth at ss_hot and 600 fF is 2.07 GHz against 2.18 GHz with the old drawing (signoff sim ac at ss_hot), and the core grows from 6521 to 13642 um2
    * - R22
      - Minor
      - the stress scan passed with its bulk pairs left out, with the ramp zeroed and with the first npn kept; an eye record cut short still gave an eye; ringing of 30 mV about 1.5 mV read as 1.5 mV

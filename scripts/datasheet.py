@@ -22,21 +22,21 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 # Where each bench's figures come from
 SOURCE = {
-    "ac": "extracted core",
-    "loop": "extracted core",
-    "noise": "extracted core",
-    "sparam": "extracted core",
-    "chip_eye": "extracted core",
-    "chip_cal": "extracted core",
-    "ac_bright": "extracted core",
-    "dcr_loop": "extracted core",
-    "noise_bright": "extracted core",
-    "dcr_range": "extracted core",
-    "rssi": "extracted core",
-    "chip_bright": "extracted core",
-    "chip_cal_light": "extracted core",
-    "headroom": "extracted core",
-    "cmp_offset": "schematic",
+    "ac": "extracted blocks",
+    "loop": "extracted blocks",
+    "noise": "extracted blocks",
+    "sparam": "extracted blocks",
+    "chip_eye": "extracted blocks",
+    "chip_cal": "extracted blocks",
+    "ac_bright": "extracted blocks",
+    "dcr_loop": "extracted blocks",
+    "noise_bright": "extracted blocks",
+    "dcr_range": "extracted blocks",
+    "rssi": "extracted blocks",
+    "chip_bright": "extracted blocks",
+    "chip_cal_light": "extracted blocks",
+    "headroom": "extracted blocks",
+    "cmp_offset": "extracted blocks",
     "model": "model",
     "logic": "RTL in Icarus",
     "flow": "routed logic",
@@ -172,7 +172,7 @@ def cpu_table(runs):
     rows = []
     for bench in sorted(os.listdir(spec)):
         folder = os.path.join(spec, bench)
-        if not os.path.isdir(folder) or SOURCE.get(bench) not in ("extracted core", "schematic"):
+        if not os.path.isdir(folder) or SOURCE.get(bench) not in ("extracted blocks", "schematic"):
             continue
         seconds, count = 0.0, 0
         for run_name in sorted(os.listdir(folder)):
@@ -236,10 +236,10 @@ def main(argv):
 
     # Plot transimpedance and noise at every corner
     os.makedirs(args.plots, exist_ok=True)
-    plot_corners(args.runs, "ac", "zt.txt", 1, "Zt (dBOhm)", "Transimpedance, 600 fF, extracted core",
+    plot_corners(args.runs, "ac", "zt.txt", 1, "Zt (dBOhm)", "Transimpedance, 600 fF, extracted blocks",
                  os.path.join(args.plots, "zt_corners.png"))
     plot_corners(args.runs, "noise", "inoise.txt", 1e12, "input noise (pA/rtHz)",
-                 "Input noise from .noise, 600 fF, extracted core",
+                 "Input noise from .noise, 600 fF, extracted blocks",
                  os.path.join(args.plots, "noise_spectrum.png"))
 
     # Plot the eye at the corner with the least opening
@@ -247,11 +247,11 @@ def main(argv):
     heights = {corner: min(found) for corner, found in values["eye_height"].items()}
     corner = min(heights, key=heights.get)
     plot_eye(corner_folder(args.runs, "chip_eye", corner), os.path.join(args.plots, "eye_worst.png"),
-             f"PRBS7 eye, 20 uA, 2.5 Gb/s, {corner}, extracted core")
+             f"PRBS7 eye, 20 uA, 2.5 Gb/s, {corner}, extracted blocks")
 
     # Plot the trim of the first typical sample
     plot_trim(corner_folder(args.runs, "chip_cal", "tt_sample_1"), os.path.join(args.plots, "trim_tt.png"),
-              "Power-up offset trim, tt sample 1, extracted core")
+              "Power-up offset trim, tt sample 1, extracted blocks")
 
 
 if __name__ == "__main__":
