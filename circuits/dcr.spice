@@ -104,16 +104,24 @@ xdn sdn sdn vss vss sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmdn iin sdn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.4p as=3p pd=19.2u ps=24u
 
 * Input clamp
-* The base follows 0.82 of vdda, so iin stays at 0.3 V or more with 1 mA drawn and the clamp tracks the ramp.
+* The base follows 0.82 of vdda, so iin stays at 0.3 V or more with 1 mA drawn. The capacitors divide as the
+* resistors do, so the base also tracks a fast supply ramp.
 xrbt vdda vbcl vss rppd w=0.5u l=46.3u
 xrbb vbcl vss vss rppd w=0.5u l=211u
-xcbc vbcl vss cap_cmim w=26u l=26u
+xcbt vbcl vdda cap_cmim w=38u l=38u
+xcbc vbcl vss cap_cmim w=18u l=18u
 xqci vdda vbcl iin vss npn13G2 Nx=2
 
 * Collector clamp
-* The sense PMOS compares out1 with the replica's output, which sits at out1's dark level at every corner.
-* It draws current only 0.3 V or more above it, and the npn then sinks the load's current.
-xms nco outr out1 out1 sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
+* The sense PMOS compares out1 with the replica's output, which sits at out1's dark level at every corner. Its
+* gate sits one VSG of a copy below outr, raised by the 0.20 to 0.25 V across xrsh, so the threshold follows the
+* PMOS corner and the clamp takes the load's current 0.30 to 0.35 V above the dark level. At 0.5 um the copy stays
+* saturated and matches the sense device at every corner.
+xmsd gs gl outr outr sg13_lv_pmos w=5u l=0.5u ad=1.5p as=1.5p pd=10.6u ps=10.6u
+xrsh gs gl vss rppd w=0.5u l=150u
+* 2.5 uA from the bias line
+xnsh gl vnb vss vss sg13_lv_nmos w=1u l=4u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xms nco gs out1 out1 sg13_lv_pmos w=5u l=0.5u ad=1.5p as=1.5p pd=10.6u ps=10.6u
 xrco nco vss vss rppd w=0.5u l=184u
 xcco nco vss cap_cmim w=10u l=10u
 xqco out1 nco vss vss npn13G2 Nx=2

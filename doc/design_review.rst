@@ -200,6 +200,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - The cathode on iin, with the current drawn out of iin, in the README and the datasheet
      - the port tables read against the benches' photodiode sources, which draw current out of iin
      - read; no figure
+   * - R32
+     - Minor
+     - reset held under 0.5 mA, ss_cold: sense PMOS off, 1.38 V across it
+     - Sense gate a matched VSG below outr, plus 0.2 V; input clamp tracks the ramp
+     - reset_light rows, every corner, both supply ends
+     - Q1 1.421 V at worst
 
 Open findings
 -------------
