@@ -36,6 +36,7 @@ SOURCE = {
     "chip_bright": "extracted blocks",
     "chip_cal_light": "extracted blocks",
     "headroom": "extracted blocks",
+    "reset_light": "extracted blocks",
     "cmp_offset": "extracted blocks",
     "model": "model",
     "logic": "RTL in Icarus",
