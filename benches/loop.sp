@@ -28,6 +28,11 @@ xdut iin fb inr fbr vc vc outp outn rssi ibias clk rst_n clk_buf rst_n_buf d0 d1
 rrssi rssi 0 5k
 rload outp outn 100
 
+* Shunt every node by 1e13 ohm
+* The operating point from scratch failed gmin and source stepping at ss_cold once the input clamp's base
+* gained its capacitor to vdda, which changes no DC path, so the failure rides on the matrix ordering alone.
+.option rshunt=1e13
+
 .control
 * Voltage injection
 ac dec 40 1e6 30e9

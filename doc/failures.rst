@@ -121,6 +121,9 @@ Sign-off runs
 **KLU lost the swapped-input fault at ss_cold.** With dcr_range factored by KLU, the faulted operating point at code 63 failed at ss_cold (timestep too small after gmin and source stepping), so the fault dcr_swapped could not be judged and the CI run on commit d24186d failed after 2295 s, with every spec row met. The same failure of dcr_range at ss_cold in the run on commit 46d7788 came from this change, not from the drawn blocks. ngspice on the faulted decks of all four corners: the default solver converges at ss_cold in 5 s but took 22 minutes at ss_hot; KLU with gmin at 1e-11 S (ngspice's default is 1e-12) converges at every corner in 8 to 10 s, the fault missing by 61 to 66 mV, and the design's own figures stay the same to six digits (2.08519, 2.66704, 3.01151, 1.55751 mV at tt, ss_hot, ss_cold, ff_cold). A shunt of 1e12 ohm on every node also converged, but moved the design's figures in the fifth digit.
 
 **The rssi bench lost its operating point at 500 uA.** Each light level of the rssi bench was an operating point from scratch. With the comparator's blocks extracted, the one at 500 uA failed at ss_hot in mismatch sample 2 (after gmin and source stepping and a transient op), in the CI run on commit 46d7788 and again in signoff sim rssi at ss_hot. KLU did not help: on the schematics it lost two of the five samples, one of them inside the trim search. The bench now trims by operating points as before and then sweeps the light with dc from 0 to 500 uA in 10 uA steps, each point carried from the last. On the schematics it gives the same error in every sample (9.756 percent at worst, sample 1), and with the blocks drawn every sample converges (signoff sim rssi at ss_hot, five samples, on both trees).
+
+**The loop bench lost its operating point at ss_cold.** With the input clamp's second capacitor in place, which adds no DC path, the loop bench's operating point from scratch failed gmin and source stepping and the transient op at ss_cold, in all four runs, in the CI run on commit d4dbc10. Without that capacitor, or with its terminals listed the other way round, or with KLU, it converged, so the failure rode on the matrix ordering. The bench now shunts every node by 1e13 ohm, as chip_bright does, and converges at the four corners with the same phase margins as before, and with the planted gate-bypass fault too (signoff sim loop at every corner, both).
+
 Drawn blocks
 ------------
 
