@@ -29,8 +29,8 @@ rrssi rssi 0 5k
 rload outp outn 100
 
 * Shunt every node by 1e13 ohm
-* The operating point from scratch failed gmin and source stepping at ss_cold once the input clamp's base
-* gained its capacitor to vdda, which changes no DC path, so the failure rides on the matrix ordering alone.
+* The operating point from scratch at ss_cold hangs on the matrix ordering, and fails gmin and source stepping
+* without the shunt. It moves no figure.
 .option rshunt=1e13
 
 .control

@@ -97,7 +97,7 @@ The front end is DC-coupled from the photodiode to the outputs. Without correcti
 
 The loop is held while cal_done is low, so the trim decides as before, and it starts from rest when cal_done rises. Keep the photodiode dark from the release of rst_n until cal_done rises. With the loop running, the signal path is a high-pass whose corner rises with the average light, to 0.83 MHz at most with 0.5 mA (ff_cold). With 10 uA of light the corner is 0.04 to 0.09 MHz, so after a step of average light the loop needs 10 to 20 us to settle. The rejection covers 0 to 0.5 mA of average photocurrent at every corner.
 
-Two clamps protect the stage from light that the loop has not yet cancelled, during the supply ramp, a reset or the trim. An npn follower holds iin above about 0.3 V, and its base tracks the supply ramp. A sense PMOS with an npn sink holds out1 0.30 to 0.35 V above the replica's output, and the sense PMOS's threshold follows its process corner through a matched copy. With reset held under 0.5 mA, at every corner and at both ends of both supplies, Q1 sees at most 1.421 V and no MOS device more than 1.251 V (rows mos_stress_reset and npn_stress_reset). Neither npn conducts with the loop settled at 0 to 200 uA.
+Two clamps protect the stage from light that the loop has not yet cancelled, during the supply ramp, a reset or the trim. An npn follower holds iin above about 0.3 V, and its base tracks the supply ramp. A sense PMOS with an npn sink holds out1 0.30 to 0.35 V above the replica's output, and the sense PMOS's threshold follows its process corner through a matched copy. With reset held under 0.5 mA, at every corner and at both ends of both supplies, Q1 sees at most 1.421 V and no MOS device more than 1.251 V (rows mos_stress_reset and npn_stress_reset, CI run on commit 4cdb9a9, drawn blocks extracted and dcr from its schematic). Neither npn conducts with the loop settled at 0 to 200 uA.
 
 In the CI run on commit d979aa0, with the drawn gain stage extracted and dcr from its schematic, the eye about 0 V opens at least 28.96 mV and 0.965 UI with PRBS7 of 0 to 20 uA, and 96.4 mV and 0.959 UI with 0 to 200 uA. The loop's phase margin is at least 60 deg, the dark offset with the DAC at either end of its range is 3.01 mV at most, and rssi is within 9.8 percent of the larger of a tenth of the light and 2 uA over five mismatch samples at ss_hot.
 

@@ -205,7 +205,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - reset held under 0.5 mA, ss_cold: sense PMOS off, 1.38 V across it
      - Sense gate a matched VSG below outr, plus 0.2 V; input clamp tracks the ramp
      - reset_light rows, every corner, both supply ends
-     - Q1 1.421 V at worst
+     - Q1 1.421 V at worst (CI run on commit 4cdb9a9)
 
 Open findings
 -------------
