@@ -101,9 +101,9 @@ Headroom and start-up
 
 **A faster bias line pumped the DAC's common sources under light.** With vnb settling faster, the DAC units' channels formed during the ramp while both steering devices of a group were off, and the group's floating common source reached 1.31 V while iin sat below 0 V, 1.361 V across a steering device at ss_hot (chip_cal_light, nominal sample). Each group's common source now has an NMOS diode to ir, which is off in operation.
 
-**The collector clamp stayed off at slow, cold.** The clamp's sense PMOS had its gate on outr, so it drew current only once out1 rose a PMOS threshold above its dark level. At ss_cold that threshold exceeded the 0.32 V that out1 can rise before the load runs out of headroom at 1.42 V, so with reset held under 0.5 mA the sense PMOS stayed off and held 1.380 V from out1 to its drain. With vdda at 1.58 V it turned on, but too weakly for the npn, and Q1 saw 1.549 V (reset_light at ss_cold and at 1.58 V with vddd at 1.32 V, schematic dcr with the drawn blocks extracted, commit 9d205b5). The gate now sits one VSG of a matched PMOS copy below outr, raised by 0.20 to 0.25 V across an rppd that carries the copy's 2.5 uA, so the threshold follows the PMOS corner. Both devices are 0.5 um long, since at 0.13 um the copy fell into triode at ff and the threshold moved with it. Held in reset under 0.5 mA, Q1 now sees 1.421 V at worst (ss_cold, vdda 1.58 V) and no MOS more than 1.251 V.
+**The collector clamp stayed off at slow, cold.** The clamp's sense PMOS had its gate on outr, so it drew current only once out1 rose a PMOS threshold above its dark level. At ss_cold that threshold exceeded the 0.32 V that out1 can rise before the load runs out of headroom at 1.42 V, so with reset held under 0.5 mA the sense PMOS stayed off and held 1.380 V from out1 to its drain. With vdda at 1.58 V it turned on, but too weakly for the npn, and Q1 saw 1.549 V (reset_light at ss_cold and at 1.58 V with vddd at 1.32 V, schematic dcr with the drawn blocks extracted, commit 9d205b5). The gate now sits one VSG of a matched PMOS copy below outr, raised by 0.20 to 0.25 V across an rppd that carries the copy's 2.5 uA, so the threshold follows the PMOS corner. Both devices are 0.5 um long, since at 0.13 um the copy fell into triode at ff and the threshold moved with it. Held in reset under 0.5 mA, Q1 now sees 1.421 V at worst (ss_cold, vdda 1.58 V) and no MOS more than 1.251 V (CI run on commit 4cdb9a9).
 
-**The input clamp lagged a fast ramp at ss_cold.** Once the collector clamp held out1 down, chip_cal_light at ss_cold showed the next limit: the input clamp's base, a resistive divider with its capacitor to vss, trailed the 100 ns ramp, iin sat at 0.06 V near its end, and Mdc's cascode saw 1.343 V from drain to well at 99.5 ns. The same 1.343 V was there before the collector clamp was changed, hidden behind the sense PMOS's 1.38 V (chip_cal_light's deck cut at 200 ns, ss_cold, both versions). A second capacitor from the base to vdda now divides as the resistors do, so the base tracks the ramp, and the worst MOS in chip_cal_light at ss_cold is 1.177 V.
+**The input clamp lagged a fast ramp at ss_cold.** Once the collector clamp held out1 down, chip_cal_light at ss_cold showed the next limit: the input clamp's base, a resistive divider with its capacitor to vss, trailed the 100 ns ramp, iin sat at 0.06 V near its end, and Mdc's cascode saw 1.343 V from drain to well at 99.5 ns. The same 1.343 V was there before the collector clamp was changed, hidden behind the sense PMOS's 1.38 V (chip_cal_light's deck cut at 200 ns, ss_cold, both versions). A second capacitor from the base to vdda now divides as the resistors do, so the base tracks the ramp, and the worst MOS in chip_cal_light at ss_cold is 1.177 V (signoff sim on commit cc04dd3, nominal sample).
 
 **chip_bright lost its operating point at ff_cold.** With the DAC's common-source clamps and the faster bias line, the operating point of chip_bright at ff_cold under 0 to 200 uA failed dynamic and true gmin stepping and source stepping with KLU, in the CI run on commit e613161. A shunt of 1e12 ohm on every node (ngspice's rshunt, under 2 pA a node) lets it converge, and the run gives the same eye and stress figures as before the clamps (106.6 mV about 0 V, 1.263 V, signoff sim at ff_cold).
 
