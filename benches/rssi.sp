@@ -63,9 +63,12 @@ foreach step 1 2 5 10 20 50
     set worst = "$&error_pct"
   end
 end
+* The pin's current in the dark, with the loop running on the trimmed code
+let rssi_dark_ua = 1e6*v(rssi)[0]/5e3
 let rssi_err_pct = $worst
 let trim_code = $code
 echo "rssi_err_pct = $&rssi_err_pct"
 echo "trim_code = $&trim_code"
+echo "rssi_dark_ua = $&rssi_dark_ua"
 .endc
 .end

@@ -37,6 +37,7 @@ SOURCE = {
     "chip_cal_light": "extracted blocks",
     "headroom": "extracted blocks",
     "reset_light": "extracted blocks",
+    "chip_cal_ramp": "extracted blocks",
     "cmp_offset": "extracted blocks",
     "model": "model",
     "logic": "RTL in Icarus",
