@@ -206,6 +206,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - Sense gate a matched VSG below outr, plus 0.2 V; input clamp tracks the ramp
      - reset_light rows, every corner, both supply ends
      - Q1 1.421 V at worst (CI run on commit 4cdb9a9)
+   * - R33
+     - Serious
+     - ff, 85 C: trim before the hold point settled, 13.3 mV; 1.332 V on a bias PMOS
+     - Datasheet: ramp at least 200 ns, rst_n 1 us after
+     - \*_ramp rows, ff_cold at 85 C
+     - 1.06 mV, 1.306 V (signoff sim, commit 9834679)
 
 Open findings
 -------------

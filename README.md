@@ -2,7 +2,7 @@
 
 saccade-rx is a 2.5 Gb/s optical-receiver transimpedance front end, built as IP on IHP SG13G2 (ihp-sg13g2). It turns the photocurrent of an external photodiode of 600 fF to 1.2 pF into a differential voltage on a 100 ohm load, and trims its own output offset at power-up.
 
-The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its load is an sg13_lv PMOS current source with a small coil in its source and an rppd Rd across it. The PMOS presents the coil as Ls(1 + gm R) in series with R, the parallel of Rd and its own ro, so a coil of 2 nH acts as one of about 17 nH (inductance-enhanced active shunt peaking, after Oh and Lee, "An Inductance Enhancement Technique and Its Application to a Shunt-Peaked 2.5 Gb/s Transimpedance Amplifier Design", section III). A replica of the stage, low-passed near 10 MHz, is the reference that makes the signal differential. A post-amplifier and emitter followers drive the load. At power-up a successive-approximation loop in SystemVerilog steps a 6-bit current DAC between the inputs of the two stages until a comparator across the outputs reads no offset. Once the trim is done, a rejection loop integrates the outputs' difference and feeds the average photocurrent back into the input, so the eye stays centred on 0 V up to 0.5 mA of average light, and the pin rssi carries a tenth of that current.
+The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its load is an sg13_lv PMOS current source with a small coil in its source and an rppd Rd across it. The PMOS presents the coil as Ls(1 + gm R) in series with R, the parallel of Rd and its own ro, so a coil of 2 nH acts as one of about 17 nH (inductance-enhanced active shunt peaking, after Oh and Lee, "An Inductance Enhancement Technique and Its Application to a Shunt-Peaked 2.5 Gb/s Transimpedance Amplifier Design", section III). A replica of the stage, low-passed near 10 MHz, is the reference that makes the signal differential. A post-amplifier and emitter followers drive the load. At power-up a successive-approximation loop in SystemVerilog steps a 6-bit current DAC between the inputs of the two stages until a comparator across the outputs reads no offset. Once the trim is done, a rejection loop integrates the outputs' difference and feeds the average photocurrent back into the input, so the eye stays centred on 0 V up to 0.5 mA of average light, and the pin rssi carries a tenth of that current, within 10 percent at the four corners.
 
 ## Block diagram
 
@@ -31,10 +31,10 @@ The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its l
 |---|---|---|---|
 | iin | input | vdda | Photodiode current through the 10 ohm bond, drawn out of iin: the photodiode's cathode on iin, its anode on vss or a negative bias |
 | outp, outn | output | vdda | Differential output into 100 ohm; light drives outp above outn |
-| rssi | output | vdda | One tenth of the average photocurrent, into 5 kohm to vss (0 to 0.6 V) |
+| rssi | output | vdda | One tenth of the average photocurrent, into 5 kohm to vss (0 to 0.6 V); within 10 percent at the four corners, not hot on fast silicon or with vdda and vddd at opposite ends of their ranges |
 | cal_done | output | vddl | High once the offset trim has finished; the rejection loop runs from then on |
 | clk | input | vddd | 100 MHz clock |
-| rst_n | input | vddd | Active-low reset; the trim starts when it is released |
+| rst_n | input | vddd | Active-low reset; the trim starts when it is released. Ramp vdda and vddd over at least 200 ns and release rst_n at least 1 us after they are final |
 | ibias | input | vdda | 100 uA bias current into the IP |
 | vdda | supply | | 1.5 V (1.42 to 1.58 V), analog blocks |
 | vddd | supply | | 1.2 V (1.08 to 1.32 V), feeds the local rail vddl of the latch, the DAC switches and the logic |
@@ -42,7 +42,7 @@ The gain stage is a common-emitter npn13G2 with an rppd feedback resistor. Its l
 
 ## Bright inputs
 
-The front end is DC-coupled from the photodiode to the outputs, so without correction the average photocurrent would shift the eye away from the 0 V threshold of a limiting amplifier. The rejection loop dcr integrates outp minus outn and drives a cascoded PMOS source into iin that supplies the average photocurrent, and a small NMOS sink that covers the trim DAC's range when the output sits low. It rejects 0 to 0.5 mA of average light. The loop is held while cal_done is low, so the trim decides in the dark as before, and it starts from rest when cal_done rises. With the loop running the path is a high-pass whose corner stays under 1 MHz at 0.5 mA and falls to about 0.1 MHz at 10 uA. Clamps keep iin and Q1's collector in range while the loop is held or has not yet settled. The datasheet has the details, and the rows under light are in the table below.
+The front end is DC-coupled from the photodiode to the outputs, so without correction the average photocurrent would shift the eye away from the 0 V threshold of a limiting amplifier. The rejection loop dcr integrates outp minus outn and drives a cascoded PMOS source into iin that supplies the average photocurrent, and a small NMOS sink that covers the trim DAC's range when the output sits low, with vdda and vddd at the same end of their ranges. It rejects 0 to 0.5 mA of average light. The loop is held while cal_done is low, so the trim decides in the dark as before, and it starts from rest when cal_done rises. With the loop running the path is a high-pass whose corner stays under 1 MHz at 0.5 mA and falls to about 0.1 MHz at 10 uA. Clamps keep iin and Q1's collector in range while the loop is held or has not yet settled. The datasheet has the details, and the rows under light are in the table below.
 
 ## Results
 
