@@ -86,7 +86,7 @@ Start-up and trim
 
 Ramp vdda and vddd from 0 V over at least 200 ns, and hold rst_n low until at least 1 us after vdda, vddd and ibias have reached their final values. While rst_n is low the DAC holds mid-code (100000), the latch clock is stopped and cal_done is low. The clock must run from the release of rst_n on. The rejection loop's hold point settles about 0.5 us after the supplies; until then the loop's PMOS source passes current into iin, most on fast, hot silicon, and a trim would decide on a drifting output. Keep the photodiode dark from the release of rst_n until cal_done rises.
 
-With a 200 ns ramp and rst_n released 1 us after it, at ff_cold's supplies and 85 C, the trim ends within 1.06 mV in five mismatch samples, cal_done rises 0.753 us after the release, no MOS device sees more than 1.306 V and no npn more than 1.378 V (rows offset_ramp, cal_time_ramp, mos_stress_ramp and npn_stress_ramp, signoff sim on commit 9834679). At the four corners the same timing gives at most 1.56 mV, 1.310 V on a MOS device (the latch during the trim, ff_cold) and 1.302 V on an npn over five samples each (signoff sim of chip_cal_ramp on commit 6972f34's circuits). The rows offset, cal_time, mos_stress and npn_stress release rst_n at the end of a 100 ns ramp and hold at the four corners. At ff with 85 C that timing fails: in mismatch sample 5 the trim ends 13.3 mV off and a bias PMOS sees 1.332 V at the ramp's end (chip_cal_ramp's deck with the ramp and release edited, in ngspice). Ramps between 100 and 200 ns were not run.
+With a 200 ns ramp and rst_n released 1 us after it, at ff_cold's supplies and 85 C, the trim ends within 1.06 mV in five mismatch samples, cal_done rises 0.753 us after the release, no MOS device sees more than 1.306 V and no npn more than 1.378 V (rows offset_ramp, cal_time_ramp, mos_stress_ramp and npn_stress_ramp, CI run on commit 3ba4f63). At the four corners the same timing gives at most 1.56 mV, 1.310 V on a MOS device (the latch during the trim, ff_cold) and 1.302 V on an npn over five samples each (signoff sim of chip_cal_ramp on commit 6972f34's circuits). The rows offset, cal_time, mos_stress and npn_stress release rst_n at the end of a 100 ns ramp and hold at the four corners. At ff with 85 C that timing fails: in mismatch sample 5 the trim ends 13.3 mV off and a bias PMOS sees 1.332 V at the ramp's end (chip_cal_ramp's deck with the ramp and release edited, in ngspice). Ramps between 100 and 200 ns were not run.
 
 After release the logic synchronises rst_n in two clock cycles and waits eight more. It then decides one DAC bit at a time from the MSB down. Each bit is set, left 10 cycles to settle, and decided by one firing of the comparator across the outputs, so the latch fires exactly six times. cal_done rises 76 cycles after release, 0.76 us at 100 MHz, and the code is held until the next reset. The comparator's clock is stopped while data is received, so it cannot disturb the outputs.
 

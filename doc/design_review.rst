@@ -211,7 +211,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - ff, 85 C: trim before the hold point settled, 13.3 mV; 1.332 V on a bias PMOS
      - Datasheet: ramp at least 200 ns, rst_n 1 us after
      - \*_ramp rows, ff_cold at 85 C
-     - 1.06 mV, 1.306 V (signoff sim, commit 9834679)
+     - 1.06 mV, 1.306 V (CI run on commit 3ba4f63)
 
 Open findings
 -------------
