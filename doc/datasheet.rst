@@ -86,7 +86,7 @@ Start-up and trim
 
 Ramp vdda and vddd from 0 V over at least 200 ns, and hold rst_n low until at least 1 us after vdda, vddd and ibias have reached their final values. While rst_n is low the DAC holds mid-code (100000), the latch clock is stopped and cal_done is low. The clock must run from the release of rst_n on. The rejection loop's hold point settles about 0.5 us after the supplies; until then the loop's PMOS source passes current into iin, most on fast, hot silicon, and a trim would decide on a drifting output. Keep the photodiode dark from the release of rst_n until cal_done rises.
 
-With a 200 ns ramp and rst_n released 1 us after it, at ff_cold's supplies and 85 C, the trim ends within 1.06 mV in five mismatch samples, cal_done rises 0.753 us after the release, no MOS device sees more than 1.306 V and no npn more than 1.378 V (rows offset_ramp, cal_time_ramp, mos_stress_ramp and npn_stress_ramp, CI run on commit 3ba4f63). At the four corners the same timing gives at most 1.56 mV, 1.310 V on a MOS device (the latch during the trim, ff_cold) and 1.302 V on an npn over five samples each (signoff sim of chip_cal_ramp on commit 6972f34's circuits). The rows offset, cal_time, mos_stress and npn_stress release rst_n at the end of a 100 ns ramp and hold at the four corners. At ff with 85 C that timing fails: in mismatch sample 5 the trim ends 13.3 mV off and a bias PMOS sees 1.332 V at the ramp's end (chip_cal_ramp's deck with the ramp and release edited, in ngspice). Ramps between 100 and 200 ns were not run.
+With a 200 ns ramp and rst_n released 1 us after it, at ff_cold's supplies and 85 C, the trim ends within 1.06 mV in five mismatch samples, cal_done rises 0.753 us after the release, no MOS device sees more than 1.306 V and no npn more than 1.378 V (rows offset_ramp, cal_time_ramp, mos_stress_ramp and npn_stress_ramp, CI run on commit 3ba4f63). At the four corners the same timing gives at most 1.56 mV, 1.310 V on a MOS device (the latch during the trim, ff_cold) and 1.302 V on an npn over five samples each (signoff sim of chip_cal_ramp on commit 6972f34's circuits). The rows offset, cal_time, mos_stress and npn_stress release rst_n at the end of a 100 ns ramp and hold at the four corners. At ff with 85 C that timing fails: in mismatch sample 5 the trim ends 13.3 mV off and a bias PMOS sees 1.332 V at the ramp's end (chip_cal_ramp's deck with the ramp and release edited, in ngspice). Ramps between 100 and 200 ns were not run. Every figure in this paragraph simulates the drawn blocks from their extractions and bias, dcr and the other undrawn blocks from their schematics.
 
 After release the logic synchronises rst_n in two clock cycles and waits eight more. It then decides one DAC bit at a time from the MSB down. Each bit is set, left 10 cycles to settle, and decided by one firing of the comparator across the outputs, so the latch fires exactly six times. cal_done rises 76 cycles after release, 0.76 us at 100 MHz, and the code is held until the next reset. The comparator's clock is stopped while data is received, so it cannot disturb the outputs.
 
@@ -95,15 +95,15 @@ After release the logic synchronises rst_n in two clock cycles and waits eight m
 Bright inputs
 -------------
 
-The front end is DC-coupled from the photodiode to the outputs. Without correction the average photocurrent would appear at the outputs, and a limiting amplifier that decides at 0 V differential would read every bit as '1'. An error amplifier therefore integrates outp minus outn through a low-pass near 5 MHz and drives a cascoded PMOS source into iin that supplies the average photocurrent. A small NMOS sink on the same loop draws current from iin when the output sits below 0 V. Its drive comes from the integrator, which swings only up to the logic rail vddl, so it covers the trim DAC's range only with vdda and vddd at the same end of their ranges. There a trim made under light (which pins the code at an end) is corrected once the light falls, and the dark offset with the DAC at either end stays within 3.01 mV at the four corners (row dcr_offset, CI run on commit 4cdb9a9). With vdda at 1.58 V and vddd at 1.08 V the correction fails: in the dark at code 0 the output stays 12.3 to 42.6 mV low (dcr_range by signoff sim at the four corners on commit 6972f34, the worst at ff_cold). With vdda at 1.42 V and vddd at 1.32 V it held, 4.23 mV at worst (ss_cold). The loop holds the output's average at its own offset, a few mV.
+The front end is DC-coupled from the photodiode to the outputs. Without correction the average photocurrent would appear at the outputs, and a limiting amplifier that decides at 0 V differential would read every bit as '1'. An error amplifier therefore integrates outp minus outn through a low-pass near 5 MHz and drives a cascoded PMOS source into iin that supplies the average photocurrent. A small NMOS sink on the same loop draws current from iin when the output sits below 0 V. Its drive comes from the integrator, which swings only up to the logic rail vddl, so it covers the trim DAC's range only with vdda and vddd at the same end of their ranges. There a trim made under light (which pins the code at an end) is corrected once the light falls, and the dark offset with the DAC at either end stays within 3.01 mV at the four corners (row dcr_offset, CI run on commit 4cdb9a9). With vdda at 1.58 V and vddd at 1.08 V the correction fails: in the dark at code 0 the output stays 12.3 to 42.6 mV low (dcr_range by signoff sim at the four corners on commit 6972f34, the worst at ff_cold). With vdda at 1.42 V and vddd at 1.32 V it held, 4.23 mV at worst (ss_cold). These runs simulate the drawn blocks from their extractions and dcr from its schematic. The loop holds the output's average at its own offset, a few mV.
 
 The loop is held while cal_done is low, so the trim decides as before, and it starts from rest when cal_done rises. Keep the photodiode dark from the release of rst_n until cal_done rises. With the loop running, the signal path is a high-pass whose corner rises with the average light, to 0.83 MHz at most with 0.5 mA (ff_cold). With 10 uA of light the corner is 0.04 to 0.09 MHz, so after a step of average light the loop needs 10 to 20 us to settle. The rejection covers 0 to 0.5 mA of average photocurrent at every corner.
 
 Two clamps protect the stage from light that the loop has not yet cancelled, during the supply ramp, a reset or the trim. An npn follower holds iin above about 0.3 V, and its base tracks the supply ramp. A sense PMOS with an npn sink holds out1 0.30 to 0.35 V above the replica's output, and the sense PMOS's threshold follows its process corner through a matched copy. With reset held under 0.5 mA, at every corner and at both ends of both supplies, Q1 sees at most 1.421 V and no MOS device more than 1.251 V (rows mos_stress_reset and npn_stress_reset, CI run on commit 4cdb9a9, drawn blocks extracted and dcr from its schematic). Neither npn conducts with the loop settled at 0 to 200 uA.
 
-In the CI run on commit d979aa0, with the drawn gain stage extracted and dcr from its schematic, the eye about 0 V opens at least 28.96 mV and 0.965 UI with PRBS7 of 0 to 20 uA, and 96.4 mV and 0.959 UI with 0 to 200 uA. The loop's phase margin is at least 60 deg, the dark offset with the DAC at either end of its range is 3.01 mV at most, and rssi is within 9.8 percent of the larger of a tenth of the light and 2 uA over five mismatch samples at ss_hot.
+In the CI run on commit d979aa0, with the drawn gain stage extracted and dcr from its schematic, the eye about 0 V opens at least 28.96 mV and 0.965 UI with PRBS7 of 0 to 20 uA, and 96.4 mV and 0.959 UI with 0 to 200 uA. The loop's phase margin is at least 60 deg, and the dark offset with the DAC at either end of its range is 3.01 mV at most.
 
-rssi is a one-to-ten copy of the loop's source, so it also carries what that source passes in the dark. At the four corners that is at most 0.054 uA (nominal devices), and the error stays within 10 percent: 5.41 percent at ss_hot over five samples (row rssi_err, CI run on commit 4cdb9a9), and at most 8.92 percent at tt, ss_cold and ff_cold over five samples each (ss_cold). On fast silicon at 85 C the source passes current at its hold point, which the trim absorbs and the loop keeps, so rssi carries 0.43 to 0.86 uA in the dark and while cal_done is low, and its error at 10 uA of light is 13.7 percent with vdda at 1.42 V, 23.2 percent at 1.58 V, and 34.6 percent at 1.58 V with vddd at 1.08 V. With vdda and vddd at opposite ends of their ranges the error is 15.0 percent at tt and 85 C (vdda 1.58 V, vddd 1.08 V) and 11.0 percent low at tt and 0 C (vdda 1.42 V, vddd 1.32 V). The figures outside the row come from the rssi bench by signoff sim on commit 6972f34, with nominal devices where no samples are named; those while cal_done is low come from chip_cal_ramp's deck with a 1 us ramp in ngspice (0.62 to 0.67 uA, samples 1 and 5 at 1.58 V).
+rssi is a one-to-ten copy of the loop's source, so it also carries what that source passes in the dark. At the four corners that is at most 0.054 uA (nominal devices), and the error stays within 10 percent: 5.41 percent at ss_hot over five samples (row rssi_err, CI run on commit 4cdb9a9), and at most 8.92 percent at tt, ss_cold and ff_cold over five samples each (ss_cold). On fast silicon at 85 C the source passes current at its hold point, which the trim absorbs and the loop keeps, so rssi carries 0.43 to 0.86 uA in the dark and while cal_done is low, and its error at 10 uA of light is 13.7 percent with vdda at 1.42 V, 23.2 percent at 1.58 V, and 34.6 percent at 1.58 V with vddd at 1.08 V. With vdda and vddd at opposite ends of their ranges the error is 15.0 percent at tt and 85 C (vdda 1.58 V, vddd 1.08 V) and 11.0 percent low at tt and 0 C (vdda 1.42 V, vddd 1.32 V). The figures outside the row come from the rssi bench by signoff sim on commit 6972f34, with nominal devices where no samples are named; those while cal_done is low come from chip_cal_ramp's deck with a 1 us ramp in ngspice (0.62 to 0.67 uA, samples 1 and 5 at 1.58 V). All of them simulate the drawn blocks from their extractions and dcr from its schematic.
 
 Light that steps on faster than the loop settles is not covered by the rows. In the long records outside CI (the bright-light records in doc/, each naming its commit, run before the last changes to the clamps and the bias line), a step from the dark to 0 to 200 uA opened the eye about 0 V after 1.02 us at tt and not within 1.4 us at ss_hot, and every step overstressed a MOS device before the loop caught up. An eye of 0 to 1 mA, and a power-up under 1 mA, also exceeded the stress limits. Keep the average light within 0.5 mA and let it change slowly against the loop's corner.
 

@@ -86,9 +86,9 @@ Rejection loop
 
 **The loop bench lost its operating point at ss_hot.** With the rejection loop in place, every loop run at ss_hot failed its operating point (timestep too small after gmin and source stepping) and spent up to 9 minutes on it, in the CI run on commit c86e90a. That bench still drove the DAC by its own sources at vddd - 0.1 V. Held by the same stand-in as the other benches, at the bridges' level, the operating point converges at every corner and capacitance (signoff sim, loop at the four corners).
 
-**The sink missed the DAC's range with the supplies crossed.** Mdn's drive comes from w1, which swings only up to vddl. With vdda at 1.58 V and vddd at 1.08 V, in the dark with the DAC at code 0, the output stayed 12.3 mV (ss_cold) to 42.6 mV (ff_cold) low (dcr_range by signoff sim at the four corners with those supplies, commit 6972f34). The datasheet had said that the sink covers the DAC's range; it now says so only for vdda and vddd at the same end of their ranges. With vdda at 1.42 V and vddd at 1.32 V it held, 4.23 mV at worst (ss_cold). The circuit is unchanged.
+**The sink missed the DAC's range with the supplies crossed.** Mdn's drive comes from w1, which swings only up to vddl. With vdda at 1.58 V and vddd at 1.08 V, in the dark with the DAC at code 0, the output stayed 12.3 mV (ss_cold) to 42.6 mV (ff_cold) low (dcr_range by signoff sim at the four corners with those supplies, commit 6972f34, drawn blocks extracted and dcr from its schematic). The datasheet had said that the sink covers the DAC's range; it now says so only for vdda and vddd at the same end of their ranges. With vdda at 1.42 V and vddd at 1.32 V it held, 4.23 mV at worst (ss_cold). The circuit is unchanged.
 
-**rssi read the held source's leakage on fast, hot silicon.** At the hold point Mdc's gate sits 0.15 V below vdda. At ff and 85 C Mdc passes current there, the trim absorbs it, and the running loop keeps it. rssi then carried 0.43 to 0.86 uA in the dark (rssi bench by signoff sim at ff_cold with 85 C, vdda at 1.42 V, 1.58 V, and 1.58 V with vddd at 1.08 V, nominal devices), and 0.62 to 0.67 uA while cal_done was low (chip_cal_ramp's deck with a 1 us ramp, samples 1 and 5). Its error at 10 uA of light was 13.7, 23.2 and 34.6 percent in those three runs. With the supplies crossed at tt it was 15.0 percent high (85 C, vdda 1.58 V, vddd 1.08 V) and 11.0 percent low (0 C, vdda 1.42 V, vddd 1.32 V). At the four corners the dark current was at most 0.054 uA (nominal devices) and the error at most 8.92 percent over five samples (ss_cold, sample 1; tt's fourth sample, whose operating points took 24 minutes, was rerun in ngspice on signoff's deck). The datasheet had said that rssi carries no current in the dark or while cal_done is low, and gave a tenth of the light with no condition; it now gives these cases. The circuit is unchanged.
+**rssi read the held source's leakage on fast, hot silicon.** At the hold point Mdc's gate sits 0.15 V below vdda. At ff and 85 C Mdc passes current there, the trim absorbs it, and the running loop keeps it. rssi then carried 0.43 to 0.86 uA in the dark (drawn blocks extracted and dcr from its schematic in every run of this note; rssi bench by signoff sim at ff_cold with 85 C, vdda at 1.42 V, 1.58 V, and 1.58 V with vddd at 1.08 V, nominal devices), and 0.62 to 0.67 uA while cal_done was low (chip_cal_ramp's deck with a 1 us ramp, samples 1 and 5). Its error at 10 uA of light was 13.7, 23.2 and 34.6 percent in those three runs. With the supplies crossed at tt it was 15.0 percent high (85 C, vdda 1.58 V, vddd 1.08 V) and 11.0 percent low (0 C, vdda 1.42 V, vddd 1.32 V). At the four corners the dark current was at most 0.054 uA (nominal devices) and the error at most 8.92 percent over five samples (ss_cold, sample 1; tt's fourth sample, whose operating points took 24 minutes, was rerun in ngspice on signoff's deck). The datasheet had said that rssi carries no current in the dark or while cal_done is low, and gave a tenth of the light with no condition; it now gives these cases. The circuit is unchanged.
 
 Headroom and start-up
 ---------------------
@@ -109,7 +109,7 @@ Headroom and start-up
 
 **The input clamp lagged a fast ramp at ss_cold.** Once the collector clamp held out1 down, chip_cal_light at ss_cold showed the next limit: the input clamp's base, a resistive divider with its capacitor to vss, trailed the 100 ns ramp, iin sat at 0.06 V near its end, and Mdc's cascode saw 1.343 V from drain to well at 99.5 ns. The same 1.343 V was there before the collector clamp was changed, hidden behind the sense PMOS's 1.38 V (chip_cal_light's deck cut at 200 ns, ss_cold, both versions). A second capacitor from the base to vdda now divides as the resistors do, so the base tracks the ramp, and the worst MOS in chip_cal_light at ss_cold is 1.177 V (signoff sim on commit cc04dd3, nominal sample).
 
-**The trim decided before the hold point settled on fast, hot silicon.** The datasheet let rst_n go at the end of the supply ramp and named chip_cal's 100 ns ramp. At ff with 85 C and ff_cold's supplies (1.58 V, 1.32 V), mismatch sample 5, that ramp put 1.332 V on the bias block's xmp3 (vdda to vnt) at its end, and the trim ended on code 48 with 13.3 mV. While cal_done is low the hold reference pulls w1's 39 pF from half of vdda up to the hold point through a diode and a small switch, which takes about 0.5 us after the ramp, whatever its length. Until then Mdc's gate sits low, Mdc passes current into iin, and the output drifted from -48 mV to +14 mV across the six decisions. A 1 us ramp cleared the stress (1.306 V) but not the drift: the five samples ended on codes 32 to 40 with up to 5.74 mV. A 3 us ramp gave 0.77 mV in sample 5. With rst_n released 0.5 us or 1 us after a 1 us ramp, sample 5 ended on code 33 with 0.60 and 1.09 mV, and a 200 ns ramp kept the stress at 1.304 V (sample 1, run to 400 ns). The datasheet now asks for a ramp of at least 200 ns and the release at least 1 us after the supplies are final; chip_cal_ramp holds that case (ngspice on signoff's chip_cal_ramp decks with the ramp and release edited, commit 6972f34's circuits, and signoff sim of the new rows). The hold point itself is unchanged.
+**The trim decided before the hold point settled on fast, hot silicon.** The datasheet let rst_n go at the end of the supply ramp and named chip_cal's 100 ns ramp. At ff with 85 C and ff_cold's supplies (1.58 V, 1.32 V), mismatch sample 5, that ramp put 1.332 V on the bias block's xmp3 (vdda to vnt) at its end, and the trim ended on code 48 with 13.3 mV. While cal_done is low the hold reference pulls w1's 39 pF from half of vdda up to the hold point through a diode and a small switch, which takes about 0.5 us after the ramp, whatever its length. Until then Mdc's gate sits low, Mdc passes current into iin, and the output drifted from -48 mV to +14 mV across the six decisions. A 1 us ramp cleared the stress (1.306 V) but not the drift: the five samples ended on codes 32 to 40 with up to 5.74 mV. A 3 us ramp gave 0.77 mV in sample 5. With rst_n released 0.5 us or 1 us after a 1 us ramp, sample 5 ended on code 33 with 0.60 and 1.09 mV, and a 200 ns ramp kept the stress at 1.304 V (sample 1, run to 400 ns). The datasheet now asks for a ramp of at least 200 ns and the release at least 1 us after the supplies are final; chip_cal_ramp holds that case (ngspice on signoff's chip_cal_ramp decks with the ramp and release edited, commit 6972f34's circuits, and signoff sim of the new rows, all with the drawn blocks extracted and dcr from its schematic). The hold point itself is unchanged.
 
 **chip_bright lost its operating point at ff_cold.** With the DAC's common-source clamps and the faster bias line, the operating point of chip_bright at ff_cold under 0 to 200 uA failed dynamic and true gmin stepping and source stepping with KLU, in the CI run on commit e613161. A shunt of 1e12 ohm on every node (ngspice's rshunt, under 2 pA a node) lets it converge, and the run gives the same eye and stress figures as before the clamps (106.6 mV about 0 V, 1.263 V, signoff sim at ff_cold).
 
